@@ -26,5 +26,16 @@ Cwsn sumn 0 5f
 Cwop outp 0 10f
 Cwon outn 0 10f
 
+* OTA1'S OWN PLATES AND WIRES
+* The drawn core brings these from extraction, so the schematic of ota1 has none.
+Cccp outp 0 10f
+Cccn outn 0 10f
+Ccrp xota.crbp 0 5f
+Ccrn xota.crbn 0 5f
+Cwop2 outp 0 5f
+Cwon2 outn 0 5f
+Cwfp xota.foldp 0 3f
+Cwfn xota.foldn 0 3f
+
 .include $ROOT/benches/ota_loop.inc
 .end

@@ -1,6 +1,6 @@
 .param trim_code=6
 .param period=31.25n
-.param dm=0 brk=1 rhold=1e10 vhold=0.5 cinj=1e-15 cforce=1e-15
+.param dm=0 brk=1 rhold=1e10 vhold=0.5 cinj=1e-15 cforce=1e-15 null=0
 
 * SUPPLY AND REFERENCES
 Vdd vdd_src 0 {vdd}
@@ -53,8 +53,14 @@ Rsump sump vcmi {rsum}
 Rsumn sumn vcmi {rsum}
 Lsump sump sump_hold 10
 Lsumn sumn sumn_hold 10
-Rsumph sump_hold vcmi {rhold}
-Rsumnh sumn_hold vcmi {rhold}
+Rsumph sump_hold sump_ref {rhold}
+Rsumnh sumn_hold sumn_ref {rhold}
+
+* OFFSET NULL
+* A mismatch sample's input offset times the DC gain would pull the held outputs
+* hundreds of mV apart, so the held summing nodes follow the output difference.
+Esumpr sump_ref vcmi outn outp {null/2}
+Esumnr sumn_ref vcmi outp outn {null/2}
 Lcmfb xota.cmfb cmfb_hold 10
 Rcmfb cmfb_hold cmfb_src {rhold}
 Vcmfb cmfb_src 0 {vhold}
@@ -94,6 +100,7 @@ set tran_plot = $curplot
 * gets two secant steps until the operating point has the output common mode of the transient.
 alterparam rhold=1m
 alterparam rsum=1e15
+alterparam null=1
 alterparam vhold=$&vcmfb
 reset
 op

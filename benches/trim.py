@@ -1,10 +1,3 @@
-"""Production trim of ota1's unity-gain frequency, then the error at the row's supply."""
-
-# A tester has only the macro's pins, so the procedure must in the end measure
-# gm there, through a test mode such as a matched replica of ota1's pair and
-# tail, checked against ota1. That mode is not built, and this script still
-# probes ota1's own nodes in ngspice (open in signoff/pending).
-
 import os
 import re
 import subprocess
@@ -15,17 +8,128 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from galley_sigma import trim  # noqa: E402
 
-# The typical value is part of the design: ota1 at tt, code 6, 27 C and 1.2 V,
-# measured with this deck. It must be measured again whenever ota1 or the bias
-# changes. 205.00 MHz is from `signoff sim ... ota1_loop --corner tt` (205.004 MHz).
-TYPICAL_UGF_MHZ = 205.00
+# ota1 at tt, code 6, 27 C and 1.2 V, from `signoff sim ... ota1_loop --corner tt`.
+# It must be measured again whenever ota1, its bench estimate or the bias changes.
+TYPICAL_UGF_MHZ = 216.81
 TRIM_SUPPLY = 1.2
 NOMINAL_CODE = 6
+PERIOD = 31.25e-9
 
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-row_supply = float(os.environ["SIGNOFF_VDD"])
+# READING WINDOWS
+# The bias settles in about 0.3 us from the ramp. For the capacitance, CLK runs
+# 16 clocks from 60 ns, read over the last ten, and is then stopped low.
+GM_WINDOWS = {"normal": (0.5e-6, 0.7e-6), "swapped": (1.1e-6, 1.3e-6)}
+CLOCK_START = 60e-9
+CLOCKS = 16
+CAPACITANCE_WINDOWS = {"running": (CLOCK_START + 6 * PERIOD, CLOCK_START + 16 * PERIOD),
+                       "stopped": (0.62e-6, 0.72e-6)}
+
+# Steps of 0.1 ns resolve the charging pulses at ATEST; with CLK stopped the
+# readings are DC and 10 ns serve.
+GM_STEP = 10e-9
+CAPACITANCE_STEP = 0.1e-9
+
+# DRAWN REPLICA PLATE
+# The search deck holds the replica's schematic, which lacks the wiring that
+# extraction finds on the capacitance replica's plate (about 90 fF against
+# 1.6 pF). That wiring is summed from the drawn core's extraction and added to
+# a copy of the replica, so the search reads what the tester reads at ATEST.
+PLATE_NET = "xreplica_plate"
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def subcircuit(text, name):
+    found = re.search(r"(?ims)^\.subckt\s+%s\s.*?^\.ends\b[^\n]*" % name, text)
+    if not found:
+        raise SystemExit("no subcircuit %s in %s" % (name, "the netlist"))
+    return found[0]
+
+
+def plate_capacitance(extracted_text):
+    total = 0.0
+    for line in subcircuit(extracted_text, "int1_core").splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].upper() != "C" or PLATE_NET not in fields[1:3]:
+            continue
+        value = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)f?", fields[3].lower())
+        if not value:
+            raise SystemExit("unreadable capacitor in the extracted core: %s" % line)
+        total += float(value[1]) * SCALE.get(value[2], 1.0)
+    if total <= 0:
+        raise SystemExit("the extracted core has no capacitor on %s" % PLATE_NET)
+    return total
+
+
+def drawn_replica(netlist_text, extracted_text):
+    plate = plate_capacitance(extracted_text)
+    replica = subcircuit(netlist_text, "trim_replica")
+    replica = re.sub(r"(?i)^\.subckt\s+trim_replica", ".subckt trim_replica_drawn", replica)
+    body, ends = replica.rsplit("\n", 1)
+    return plate, "\n".join([body, "Cplate_wiring plate vss %.4e" % plate, ends.replace("trim_replica", "trim_replica_drawn")])
+
+
+class Decks:
+    """Decks of one corner and sample, written and run in one folder."""
+
+    def __init__(self, folder, header, netlist, extracted=None):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = Path(netlist).resolve()
+        self.plate, self.replica = drawn_replica(self.netlist.read_text(), Path(extracted or netlist).read_text())
+
+    def run(self, name, text, names):
+        return ngspice(self.folder, name, text, names)
+
+    def read_gm(self, code):
+        text = search_deck(self.header, self.netlist, self.replica, code, GM_WINDOWS, GM_STEP, GM_WINDOWS["normal"][1], 1.0, 1.0, 0)
+        return self.run("gm_k%d" % code, text, ["i_normal", "i_swapped"])
+
+    def read_capacitance(self):
+        text = search_deck(self.header, self.netlist, self.replica, NOMINAL_CODE, CAPACITANCE_WINDOWS, CAPACITANCE_STEP,
+                           55e-9, 56e-9, CLOCK_START, CLOCKS)
+        return self.run("capacitance", text, ["i_stopped", "i_running"])
+
+    def ugf(self, code, supply):
+        """ota1's unity-gain frequency in MHz and its output common mode."""
+        return self.run("ugf_k%d_%gv" % (code, supply), ugf_deck(self.header, self.netlist, code, supply),
+                        ["ugf_mhz", "vocm"])
+
+
+def ngspice(folder, name, text, names):
+    folder = Path(folder)
+    deck = folder / (name + ".sp")
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / (name + ".log")).write_text(log)
+    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
+    if run.returncode != 0 or not set(names) <= set(values) or re.search(r"^\s*error", log, re.I | re.M):
+        raise SystemExit("ngspice failed on %s.sp, see %s.log" % (name, name))
+    return [float(values[key]) for key in names]
+
+
+# SEARCH DECK: BIAS, REPLICA AND CLOCK GENERATOR
+search_circuit = (ROOT / "benches/trim_search.inc").read_text()
+
+
+def search_deck(header, netlist, replica, code, windows, step, swap_at, equal_from, clock_start, clocks):
+    lines = ["galley-sigma trim replica at ATEST, code %d" % code, header, ".include %s" % netlist, replica,
+             ".param supply=%g code=%d" % (TRIM_SUPPLY, code),
+             ".param tswap=%g tequal=%g tclock=%g clocks=%d" % (swap_at, equal_from, clock_start, clocks),
+             search_circuit,
+             ".option method=gear reltol=1e-4",
+             ".control",
+             "set num_threads=1",
+             "save i(vatest)",
+             "tran %g %g uic" % (step, max(end for _, end in windows.values()))]
+    for name, (start, end) in windows.items():
+        lines += ["meas tran {0}_avg avg i(vatest) from={1:g} to={2:g}".format(name, start, end),
+                  "let i_{0} = -{0}_avg".format(name),
+                  'echo "i_{0} = $&i_{0}"'.format(name)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+# OTA1'S OWN UNITY-GAIN FREQUENCY
 title, body = (ROOT / "benches/ota1_loop.sp").read_text().split("\n", 1)
 
 # The deck's shared loop harness is inlined here, as signoff inlines it for a deck.
@@ -35,46 +139,41 @@ if body.count(harness) != 1:
 body = body.replace(harness, (ROOT / "benches/ota_loop.inc").read_text())
 
 
-runs = {}
-
-
-def ugf(code, supply):
-    """ota1's unity-gain frequency in MHz and its output common mode."""
-    if (code, supply) not in runs:
-        runs[code, supply] = simulate(code, supply)
-    return runs[code, supply]
-
-
-def simulate(code, supply):
+def ugf_deck(header, netlist, code, supply):
     text = body.replace(".param trim_code=6", ".param trim_code=%d" % code)
     text = text.replace("{vdd", "{supply")
-    # The trim needs the unity-gain frequency only; the loop runs after it are cut off.
+    # Only the unity-gain frequency is needed; the loop runs after it are cut off.
     if text.count("trim_code=%d" % code) != 1 or "{supply" not in text or "set voltage_plot" not in text:
         raise SystemExit("the loop harness no longer has the trim code, supply or cut point this script uses")
     text = text[:text.index("set voltage_plot")] + ".endc\n.end\n"
-    deck = folder / ("ugf_k%d_%gv.sp" % (code, supply))
-    deck.write_text("\n".join([title, header, ".include %s" % netlist,
-                               ".param supply=%g" % supply, text]))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / (deck.stem + ".log")).write_text(run.stdout + run.stderr)
-    values = dict(re.findall(r"^(ugf_mhz|vocm) = ([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
-    if run.returncode != 0 or set(values) != {"ugf_mhz", "vocm"} or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-        raise SystemExit("ngspice failed on %s, see %s.log" % (deck.name, deck.stem))
-    return float(values["ugf_mhz"]), float(values["vocm"])
+    return "\n".join([title, header, ".include %s" % netlist, ".param supply=%g" % supply, text])
 
 
-# SEARCH AT 27 C AND 1.2 V
-code, log = trim.search_code(lambda k: ugf(k, TRIM_SUPPLY)[0], TYPICAL_UGF_MHZ)
-for step, (tried, value) in enumerate(log):
-    print("search step %d: code %d, %.2f MHz" % (step, tried, value))
+def main():
+    decks = Decks(os.environ["SIGNOFF_DIR"], Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"])
+    row_supply = float(os.environ["SIGNOFF_VDD"])
 
-# ERROR AT THE ROW'S SUPPLY
-after, vocm = ugf(code, row_supply)
-untrimmed, _ = ugf(NOMINAL_CODE, row_supply)
+    # TRIM AT 27 C AND 1.2 V, FROM ATEST ONLY
+    try:
+        code, capacitance, log = trim.choose_code(decks.read_gm, decks.read_capacitance)
+    except ValueError as error:
+        raise SystemExit("trim procedure: %s" % error)
+    print("plate_wiring_ff = %.2f" % (decks.plate * 1e15))
+    print("replica_capacitance_pf = %.4f" % (capacitance * 1e12))
+    for step, (tried, value) in enumerate(log):
+        print("search step %d: code %d, estimate %.2f MHz" % (step, tried, value / 1e6))
 
-print("trim_code = %d" % code)
-print("ugf_untrimmed_mhz = %.2f" % untrimmed)
-print("ugf_trimmed_mhz = %.2f" % after)
-print("ugf_error_untrimmed_pct = %.2f" % trim.error_pct(untrimmed, TYPICAL_UGF_MHZ))
-print("ugf_error_pct = %.2f" % trim.error_pct(after, TYPICAL_UGF_MHZ))
-print("trim_vocm = %.4f" % vocm)
+    # ERROR AT THE ROW'S SUPPLY
+    after, vocm = decks.ugf(code, row_supply)
+    untrimmed, _ = decks.ugf(NOMINAL_CODE, row_supply)
+
+    print("trim_code = %d" % code)
+    print("ugf_untrimmed_mhz = %.2f" % untrimmed)
+    print("ugf_trimmed_mhz = %.2f" % after)
+    print("ugf_error_untrimmed_pct = %.2f" % trim.error_pct(untrimmed, TYPICAL_UGF_MHZ))
+    print("ugf_error_pct = %.2f" % trim.error_pct(after, TYPICAL_UGF_MHZ))
+    print("trim_vocm = %.4f" % vocm)
+
+
+if __name__ == "__main__":
+    main()

@@ -20,7 +20,7 @@ Xsw10 vbp_tail1 trim0 n10 vss sg13_lv_nmos w=1u l=0.13u  $ drop under 10 mV at 8
 Xsw11 vbp_tail1 trim1 n11 vss sg13_lv_nmos w=1u l=0.13u  $ drop under 10 mV at 8 uA
 Xsw12 vbp_tail1 trim2 n12 vss sg13_lv_nmos w=1u l=0.13u  $ drop under 10 mV at 8 uA
 Xsw13 vbp_tail1 trim3 n13 vss sg13_lv_nmos w=1u l=0.13u  $ drop under 10 mV at 8 uA
-Xdio1 vbp_tail1 vbp_tail1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  $ tail finger, 14 units set about 350 uA
+Xdio1 vbp_tail1 vbp_tail1 vdd vdd sg13_lv_pmos w=18u l=0.5u ng=4  $ 4.5 um fingers, so ota1 runs 11% above a tail finger ratio of 20 for settling at ss_hot
 Xoff1 vbp_tail1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ power-down pull-up
 
 * TAIL BANK FOR OTA2

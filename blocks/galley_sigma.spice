@@ -1,15 +1,15 @@
-.subckt galley_sigma inp inn vrefp vrefn vcm iref clk pd trim0 trim1 trim2 trim3 dout ready vdd vss
+.subckt galley_sigma inp inn vrefp vrefn vcm iref clk pd test trim0 trim1 trim2 trim3 atest dout ready vdd vss
 
 * CLOCKS AND LOGIC
 Xclk clk pd p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
-Xlogic clk pd q trim0 trim1 trim2 trim3 dout ready tr0 tr1 tr2 tr3 vdd vss sd_ctrl
+Xlogic clk pd test q trim0 trim1 trim2 trim3 dout ready tr0 tr1 tr2 tr3 vdd vss sd_ctrl
 
 * BIAS
 Xbias iref tr0 tr1 tr2 tr3 pd vbp_tail1 vbp_tail2 vbp_cas vbn_cas vbn_cm vcmi vdd vss bias
 
 * LOOP
 Xinteg1 inp inn x1p x1n x2p x2n vrefp vrefn vcm vcmi vbp_tail1 vbp_cas vbn_cas vbn_cm
-+ p1 p1b p1d p1db p2 p2b p2d p2db q qb vdd vss integ1
++ p1 p1b p1d p1db p2 p2b p2d p2db q qb atest test pd vdd vss integ1
 Xinteg2 x1p x1n x2p x2n vrefp vrefn vcm vcmi vbp_tail2 vbp_cas vbn_cas vbn_cm
 + p1 p1b p1d p1db p2 p2b p2d p2db q qb vdd vss integ2
 Xcmp x2p x2n p1 q qb vdd vss comparator

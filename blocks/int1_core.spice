@@ -1,5 +1,5 @@
 .subckt int1_core inp inn outp outn vbp_tail vbp_cas vbn_cas vbn_cm vcm p1 p1b p2 p2b vdd vss
-+ topp topn csp csn cgp cgn
++ topp topn csp csn cgp cgn rinp rinn atest test pd
 
 * OTA
 Xota inp inn outp outn vbp_tail vbp_cas vbn_cas vbn_cm vcm p1 p1b p2 p2b vdd vss ota1
@@ -56,17 +56,7 @@ XCi1n16 inp outn cap_cmim w=11.49u l=11.49u
 XCgp topp cgp cap_cmim w=2.06u l=2.06u
 XCgn topn cgn cap_cmim w=2.06u l=2.06u
 
-* BOTTOM PLATES AND WIRES
-* Metal5 plate to substrate, 7 aF/um^2 and 53 aF/um of edge, 3.4 fF a unit.
-Cbcsp csp vss 14f
-Cbcsn csn vss 14f
-Cbcip outp vss 54f
-Cbcin outn vss 54f
-Cbcgp cgp vss 0.5f
-Cbcgn cgn vss 0.5f
-* summing node and top-plate wiring across the array
-Cwsp inn vss 8f
-Cwsn inp vss 8f
-Cwtp topp vss 5f
-Cwtn topn vss 5f
+* TRIM TEST MODE
+Xreplica rinp rinn atest test vbp_tail pd p1 p1b p2 p2b vdd vss trim_replica
+
 .ends int1_core

@@ -1,9 +1,9 @@
 .subckt ota1 inp inn outp outn vbp_tail vbp_cas vbn_cas vbn_cm vcm p1 p1b p2 p2b vdd vss
 
 * INPUT PAIR AND TAIL
-Xtail tail vbp_tail vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80  $ 350 uA at nominal trim, same finger as the sources
-Xpair1 foldn inp tail tail sg13_lv_pmos w=100u l=0.5u ng=20  $ 50 um^2 for flicker, gm/Id about 11.5 at 175 uA
-Xpair2 foldp inn tail tail sg13_lv_pmos w=100u l=0.5u ng=20  $ 50 um^2 for flicker, gm/Id about 11.5 at 175 uA
+Xtail tail vbp_tail vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80  $ about 370 uA at nominal trim, same finger as the sources
+Xpair1 foldn inp tail tail sg13_lv_pmos w=100u l=0.5u ng=20  $ 50 um^2 for flicker, gm/Id about 11.5 at 185 uA
+Xpair2 foldp inn tail tail sg13_lv_pmos w=100u l=0.5u ng=20  $ 50 um^2 for flicker, gm/Id about 11.5 at 185 uA
 
 * FOLDING SINKS
 Xsink1 foldp cmfb vss vss sg13_lv_nmos w=48u l=0.5u ng=8  $ tail/2 plus branch, saturated at 0.2 V
@@ -22,14 +22,10 @@ Xsrc2 srcn vbp_tail vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48  $ 0.6 of the tail,
 * COMMON-MODE SENSE CAPACITORS
 Xccp cmfb outp cap_cmim w=8.1u l=8.1u  $ 0.1 pF, light output load against a fair divider
 Xccn cmfb outn cap_cmim w=8.1u l=8.1u  $ 0.1 pF, light output load against a fair divider
-Cccp outp vss 10f
-Cccn outn vss 10f
 
 * REFRESH CAPACITORS
 Xcrp crtp crbp cap_cmim w=5.7u l=5.7u  $ 50 fF, half the sense cap for about 15 clocks of settling
 Xcrn crtn crbn cap_cmim w=5.7u l=5.7u  $ 50 fF, half the sense cap for about 15 clocks of settling
-Ccrp crbp vss 5f
-Ccrn crbn vss 5f
 
 * REFRESH SWITCHES, PHASE 2 PRECHARGE
 Xs2bpn crbp p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum, 50 fF settles in well under a phase
@@ -50,11 +46,5 @@ Xs1bnn crbn p1 outn vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum, small load on th
 Xs1bnp crbn p1b outn vdd sg13_lv_pmos w=1u l=0.13u  $ minimum, small load on the output
 Xs1tnn crtn p1 cmfb vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum, small load on the output
 Xs1tnp crtn p1b cmfb vdd sg13_lv_pmos w=1u l=0.13u  $ minimum, small load on the output
-
-* WIRING ESTIMATE
-Cwop outp vss 5f
-Cwon outn vss 5f
-Cwfp foldp vss 3f
-Cwfn foldn vss 3f
 
 .ends ota1

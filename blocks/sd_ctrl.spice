@@ -1,13 +1,13 @@
-.subckt sd_ctrl clk pd q trim_in0 trim_in1 trim_in2 trim_in3 dout ready trim0 trim1 trim2 trim3 vdd vss
+.subckt sd_ctrl clk pd test q trim_in0 trim_in1 trim_in2 trim_in3 dout ready trim0 trim1 trim2 trim3 vdd vss
 
 * INPUT BRIDGES
-aread [%vd(clk vss) %vd(pd vss) %vd(q vss) %vd(trim_in0 vss) %vd(trim_in1 vss) %vd(trim_in2 vss) %vd(trim_in3 vss)]
-+ [dclk dpd dq dtrim_in0 dtrim_in1 dtrim_in2 dtrim_in3] sd_ctrl_read
+aread [%vd(clk vss) %vd(pd vss) %vd(test vss) %vd(q vss) %vd(trim_in0 vss) %vd(trim_in1 vss) %vd(trim_in2 vss) %vd(trim_in3 vss)]
++ [dclk dpd dtest dq dtrim_in0 dtrim_in1 dtrim_in2 dtrim_in3] sd_ctrl_read
 .model sd_ctrl_read adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * LOGIC IN ICARUS
 * The delay stands for the clock-to-output time of the kit's flip-flops.
-alogic [dclk dpd dq dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] [ddout dready dtrim3 dtrim2 dtrim1 dtrim0] sd_ctrl_logic
+alogic [dclk dpd dtest dq dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] [ddout dready dtrim3 dtrim2 dtrim1 dtrim0] sd_ctrl_logic
 .model sd_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sd_ctrl.vvp"] delay=150p
 
 * OUTPUT BRIDGES

@@ -1,20 +1,4 @@
 #!/usr/bin/env python3
-"""Type out ota2 from ota1 by Level-1 scaling factors.
-
-The factors follow "Resizing Methodology for CMOS Analog Circuits" (Levi et
-al., sections 3.2 and 3.3). We start from its equation 5,
-
-    I = mu Cox W VEG^2 / (2 L),    gm = 2 I / VEG,
-
-so that for a device scaled by K_W, K_L at a new current K_I I and a new
-effective gate voltage K_EG VEG
-
-    K_I = K_mu K_ox K_W K_EG^2 / K_L.
-
-Equations 11 to 13 as printed in section 4.2 carry K_I on the other side of
-equation 10, so they are not used here.
-"""
-
 import argparse
 import os
 import re
@@ -26,11 +10,32 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# WIRE AND PLATE ESTIMATE
+# ota1 is drawn and takes these from extraction; ota2 is not drawn, so its
+# typed-out view carries them.
+ESTIMATE = [
+    "* PLATES AND WIRES, ESTIMATED",
+    "Cccp outp vss 10f",
+    "Cccn outn vss 10f",
+    "Ccrp crbp vss 5f",
+    "Ccrn crbn vss 5f",
+    "Cwop outp vss 5f",
+    "Cwon outn vss 5f",
+    "Cwfp foldp vss 3f",
+    "Cwfn foldn vss 3f",
+    "",
+]
+
 # ROLES BY INSTANCE NAME
 KEEP_GM = ("xpair",)
 KEEP_VEG = ("xtail", "xsrc", "xsink", "xcas")
 
 
+# LEVEL-1 FACTORS
+# From eq. 5 of "Resizing Methodology for CMOS Analog Circuits" (sections 3.2
+# and 3.3), I = mu Cox W VEG^2 / 2L and gm = 2 I / VEG give
+# K_I = K_mu K_ox K_W K_EG^2 / K_L. Eq. 11 to 13 as printed in section 4.2
+# carry K_I on the other side of eq. 10, so they are not used.
 @dataclass(frozen=True)
 class Factors:
     k_i: float
@@ -96,6 +101,7 @@ def resize(text, k_i, k_mu=1.0, k_ox=1.0, old="ota1", new="ota2"):
             line = line.replace(" %s " % old, " %s " % new, 1)
             found_subckt = True
         elif words and words[0].lower() == ".ends":
+            lines.extend(ESTIMATE)
             line = ".ends %s" % new
         elif words and words[0][0] in "xX":
             kind = role(words[0])
@@ -156,7 +162,7 @@ def simulated_gm(cell, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Type out ota2 from ota1 by Level-1 scaling factors.")
     parser.add_argument("--source", default=str(ROOT / "blocks/ota1.spice"))
     parser.add_argument("--output", default=str(ROOT / "blocks/ota2.spice"))
     parser.add_argument("--k-i", type=float, default=0.5)

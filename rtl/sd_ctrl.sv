@@ -5,6 +5,7 @@
 module sd_ctrl (
     input  logic       clk,
     input  logic       pd,
+    input  logic       test,
     input  logic       q,
     input  logic [3:0] trim_in,
     output logic       dout,
@@ -40,9 +41,10 @@ module sd_ctrl (
     end
 
     // TRIM LATCH
+    // TEST keeps it open after READY, so that a tester can step the code.
     always_ff @(posedge clk or negedge run) begin
-        if (!run)        trim <= '0;
-        else if (!ready) trim <= trim_in;
+        if (!run)                trim <= '0;
+        else if (!ready || test) trim <= trim_in;
     end
 
     // OUTPUT BIT
