@@ -2,11 +2,11 @@ CONFIG := signoff/galley-sigma.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build rtl ota2 modulator deps test signoff sim plots clean
+.PHONY: all build rtl ota2 trim-design modulator deps test signoff sim plots clean
 
 all: build
 
-build: rtl ota2
+build: rtl ota2 layout
 
 # LOGIC FOR CO-SIMULATION
 rtl:
@@ -22,6 +22,11 @@ build/design/ota2.spice: blocks/ota1.spice blocks/bias.spice design/resize.py de
 
 blocks/ota2.spice: build/design/ota2.spice
 	cp $< $@
+
+# TRIM CONSTANTS
+# Fitted at tt; the numbers it prints are typed into galley_sigma/trim.py.
+trim-design: layout
+	$(PYTHON) design/trim_design.py
 
 # MAIN JOB: THE WHOLE MODULATOR AT ONE CORNER
 modulator: rtl
@@ -48,3 +53,47 @@ plots:
 
 clean:
 	rm -rf build
+
+# DRAWN FIRST INTEGRATOR
+# KLayout's Python draws int1_core from the kit's PCells. Signoff's analog check needs
+# ota1 and trim_replica in the same schematic file as the core.
+PYTHON_EXE ?= python3
+KIT_KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+layout: build/layout/int1_core_extracted.spice
+
+build/layout/int1_core.gds: layout/int1_core.py
+	mkdir -p build/layout
+	$(KIT_KLAYOUT) $(PYTHON_EXE) layout/int1_core.py $@
+
+# Magic's extraction through signoff, with each device's fingers merged for ngspice.
+build/layout/int1_core_extracted.spice: build/layout/int1_core.gds build/layout/int1_core_schematic.spice layout/merge_fingers.py
+	signoff extract -D extracted= signoff/int1-core.toml int1_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/int1_core.spice $@
+
+build/layout/int1_core_schematic.spice: blocks/ota1.spice blocks/trim_replica.spice blocks/int1_core.spice
+	mkdir -p build/layout
+	cat $^ > $@
+
+doc/int1_core_layout.png: build/layout/int1_core.gds layout/int1_core_png.py
+	$(KIT_KLAYOUT) $(PYTHON_EXE) layout/int1_core_png.py $< $@ 800 560
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Outside CI. Each block's shortest bench runs once at each crossing of
+# design/crossings.toml, every run in its own folder under build/crossings;
+# `make -j 8 crossings` runs them side by side. A failed run is kept in its
+# log, and the target fails at the end.
+CROSSINGS = ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES = clkgen comparator ota1_loop ota2_loop settle powerdown sampling trim
+CROSSING_LOGS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
+
+.PHONY: crossings
+crossings: $(CROSSING_LOGS)
+	@status=0; for log in $^; do head -n 1 $$log; grep -q '^run failed' $$log && status=1; done; exit $$status
+
+build/crossings/%.log: build
+	mkdir -p build/crossings
+	rm -rf build/crossings/$*
+	signoff sim -j 1 design/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+		--out build/crossings/$* > $@ 2>&1 || echo "run failed: exit $$?" >> $@
