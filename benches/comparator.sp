@@ -1,7 +1,10 @@
-comparator decision delay, resolution and kickback
+comparator decisions at 1 mV and input offset
 
 .param period=31.25n
 .param cm=0.6
+.param pattern=1 shift=0
+.param small={0.5m*pattern} large={0.2*pattern}
+.param cmp={cm+shift/2} cmn={cm-shift/2}
 
 * SUPPLY
 vsupply vdd_src 0 {vdd}
@@ -15,18 +18,19 @@ rclk clk_src clk 50
 * INPUT
 * Differential input per clock: +1m -1m +1m -1m +400m -1m +1m -400m +1m -1m,
 * changed while the latch is in reset. The cases after 400 mV show any memory.
-vinp inp_src 0 pwl(0 {cm+0.0005}
-+ 25.00n {cm+0.0005} 25.10n {cm-0.0005} 56.25n {cm-0.0005} 56.35n {cm+0.0005}
-+ 87.50n {cm+0.0005} 87.60n {cm-0.0005} 118.75n {cm-0.0005} 118.85n {cm+0.2}
-+ 150.00n {cm+0.2} 150.10n {cm-0.0005} 181.25n {cm-0.0005} 181.35n {cm+0.0005}
-+ 212.50n {cm+0.0005} 212.60n {cm-0.2} 243.75n {cm-0.2} 243.85n {cm+0.0005}
-+ 275.00n {cm+0.0005} 275.10n {cm-0.0005})
-vinn inn_src 0 pwl(0 {cm-0.0005}
-+ 25.00n {cm-0.0005} 25.10n {cm+0.0005} 56.25n {cm+0.0005} 56.35n {cm-0.0005}
-+ 87.50n {cm-0.0005} 87.60n {cm+0.0005} 118.75n {cm+0.0005} 118.85n {cm-0.2}
-+ 150.00n {cm-0.2} 150.10n {cm+0.0005} 181.25n {cm+0.0005} 181.35n {cm-0.0005}
-+ 212.50n {cm-0.0005} 212.60n {cm+0.2} 243.75n {cm+0.2} 243.85n {cm-0.0005}
-+ 275.00n {cm-0.0005} 275.10n {cm+0.0005})
+* The offset search sets pattern to 0 and moves shift alone.
+vinp inp_src 0 pwl(0 {cmp+small}
++ 25.00n {cmp+small} 25.10n {cmp-small} 56.25n {cmp-small} 56.35n {cmp+small}
++ 87.50n {cmp+small} 87.60n {cmp-small} 118.75n {cmp-small} 118.85n {cmp+large}
++ 150.00n {cmp+large} 150.10n {cmp-small} 181.25n {cmp-small} 181.35n {cmp+small}
++ 212.50n {cmp+small} 212.60n {cmp-large} 243.75n {cmp-large} 243.85n {cmp+small}
++ 275.00n {cmp+small} 275.10n {cmp-small})
+vinn inn_src 0 pwl(0 {cmn-small}
++ 25.00n {cmn-small} 25.10n {cmn+small} 56.25n {cmn+small} 56.35n {cmn-small}
++ 87.50n {cmn-small} 87.60n {cmn+small} 118.75n {cmn+small} 118.85n {cmn-large}
++ 150.00n {cmn-large} 150.10n {cmn+small} 181.25n {cmn+small} 181.35n {cmn-small}
++ 212.50n {cmn-small} 212.60n {cmn+large} 243.75n {cmn+large} 243.85n {cmn-small}
++ 275.00n {cmn-small} 275.10n {cmn+small})
 rinp inp_src inp 200
 rinn inn_src inn 200
 cinp inp 0 50f
@@ -44,14 +48,12 @@ cqb qb 0 20f
 
 .control
 set num_threads=1
-save vdd vsupply#branch clk inp inn inp_src inn_src q qb xcmp.outa xcmp.outb
-tran 10p 315n
+save vdd q qb
+tran 10p 320n
 
 meas tran supply avg v(vdd) from=1n to=4n
 let half = supply/2
 let t = 31.25n
-let outmin = (v(xcmp.outa) + v(xcmp.outb) - abs(v(xcmp.outa) - v(xcmp.outb)))/2
-let kickback = (v(inp) - v(inp_src)) - (v(inn) - v(inn_src))
 let sign = vector(10)
 let sign[0] = 1
 let sign[1] = -1
@@ -65,116 +67,68 @@ let sign[8] = 1
 let sign[9] = -1
 
 * DECISIONS
-* sign 1 is 1 mV and sign 2 is 400 mV. The latch delay runs from the clock to
-* the first StrongARM output at half the supply, the output delay to q or qb.
-let wrong_pos_1mv = 0
-let wrong_neg_1mv = 0
-let wrong_400mv = 0
-let latch_1mv = 0
-let latch_400mv = 1
-let output_1mv = 0
-let output_400mv = 1
-let kick_1mv = 0
-let kick_400mv = 0
-let charge_1mv = 0
-let charge_400mv = 0
-let right_before = 0
+* q and qb are read at the end of phase 1, where the StrongARM has decided,
+* and again at the end of phase 2, after its reset, where the DAC switches and
+* sd_ctrl have used the SR latch's copy.
+let wrong = 0
 let k = 0
 while k lt 10
-  let t_clock = 5n + k*t + 50p
-  let t_read = t_clock + 14n
-  meas tran q_end find v(q) at=$&t_read
-  let bit = q_end gt half
-  let right = bit eq (sign[k] gt 0)
-  if right eq 0
-    if abs(sign[k]) gt 1
-      let wrong_400mv = wrong_400mv + 1
-    else
-      if sign[k] gt 0
-        let wrong_pos_1mv = wrong_pos_1mv + 1
-      else
-        let wrong_neg_1mv = wrong_neg_1mv + 1
-      end
-    end
-  end
-
-  meas tran t_latch when outmin=$&half fall=1 td=$&t_clock
-  let latch = t_latch - t_clock
-  if k gt 0 and right and right_before
-    meas tran t_output when v(q)=$&half cross=1 td=$&t_clock
-    let output = t_output - t_clock
-    if abs(sign[k]) gt 1
-      if output lt output_400mv
-        let output_400mv = output
-      end
-    else
-      if output gt output_1mv
-        let output_1mv = output
-      end
-    end
-  end
-  if abs(sign[k]) gt 1
-    if latch lt latch_400mv
-      let latch_400mv = latch
-    end
+  let t_decided = 5n + k*t + 14.05n
+  let t_held = 5n + (k + 1)*t - 0.35n
+  meas tran q_decided find v(q) at=$&t_decided
+  meas tran qb_decided find v(qb) at=$&t_decided
+  meas tran q_held find v(q) at=$&t_held
+  meas tran qb_held find v(qb) at=$&t_held
+  let right = sign[k] gt 0
+  if (q_decided gt half) ne right or (qb_decided lt half) ne right
+    let wrong = wrong + 1
   else
-    if latch gt latch_1mv
-      let latch_1mv = latch
+    if (q_held gt half) ne right or (qb_held lt half) ne right
+      let wrong = wrong + 1
     end
   end
-
-  let t_end = t_clock + 17n
-  meas tran kick_high max kickback from=$&t_clock to=$&t_end
-  meas tran kick_low min kickback from=$&t_clock to=$&t_end
-  meas tran kick_area integ kickback from=$&t_clock to=$&t_end
-  let kick_peak = abs(kick_high)
-  if abs(kick_low) gt kick_peak
-    let kick_peak = abs(kick_low)
-  end
-  let charge = abs(kick_area)/200
-  if abs(sign[k]) gt 1
-    if kick_peak gt kick_400mv
-      let kick_400mv = kick_peak
-    end
-    if charge gt charge_400mv
-      let charge_400mv = charge
-    end
-  else
-    if kick_peak gt kick_1mv
-      let kick_1mv = kick_peak
-    end
-    if charge gt charge_1mv
-      let charge_1mv = charge
-    end
-  end
-  let right_before = right
   let k = k + 1
 end
+echo "wrong_decisions = $&wrong"
 
-let latch_delay_1mv_ns = latch_1mv/1n
-let latch_delay_400mv_ns = latch_400mv/1n
-let decision_delay_1mv_ns = output_1mv/1n
-let decision_delay_400mv_ns = output_400mv/1n
-echo "wrong_pos_1mv = $&wrong_pos_1mv"
-echo "wrong_neg_1mv = $&wrong_neg_1mv"
-echo "wrong_400mv = $&wrong_400mv"
-echo "latch_delay_1mv_ns = $&latch_delay_1mv_ns"
-echo "latch_delay_400mv_ns = $&latch_delay_400mv_ns"
-echo "decision_delay_1mv_ns = $&decision_delay_1mv_ns"
-echo "decision_delay_400mv_ns = $&decision_delay_400mv_ns"
-let kickback_1mv_mv = kick_1mv/1m
-let kickback_400mv_mv = kick_400mv/1m
-let kickback_1mv_fc = charge_1mv/1f
-let kickback_400mv_fc = charge_400mv/1f
-echo "kickback_1mv_mv = $&kickback_1mv_mv"
-echo "kickback_400mv_mv = $&kickback_400mv_mv"
-echo "kickback_1mv_fc = $&kickback_1mv_fc"
-echo "kickback_400mv_fc = $&kickback_400mv_fc"
-
-* SUPPLY CURRENT
-meas tran supply_current avg i(vsupply) from=5n to=286.25n
-let power_uw = -supply_current*supply/1u
-echo "power_uw = $&power_uw"
+* OFFSET SEARCH
+* Bisection on the differential input over +-80 mV, two clocks a trial so
+* that the second decision does not depend on the operating point's latch
+* state. The offset is the input at which q rises, resolved to 20 uV in 13
+* steps. Each trial is a new plot, so the search state is kept in variables.
+set level = "$&half"
+set below = -80m
+set above = 80m
+set bracketed = 1
+foreach limit -80m 80m
+  alterparam pattern=0
+  alterparam shift=$limit
+  reset
+  tran 10p 52n
+  meas tran q_trial find v(q) at=50.3n
+  if (q_trial gt $level) ne ($limit gt 0)
+    set bracketed = 0
+  end
+end
+repeat 13
+  let middle = ($below + $above)/2
+  set middle = "$&middle"
+  alterparam shift=$middle
+  reset
+  tran 10p 52n
+  meas tran q_trial find v(q) at=50.3n
+  if q_trial gt $level
+    set above = $middle
+  else
+    set below = $middle
+  end
+end
+let offset_mv = abs($below + $above)/2/1m
+if $bracketed
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset beyond 80 mV, not printed"
+end
 .endc
 
 .end

@@ -43,26 +43,40 @@ Rtrim2 trim2_src trim2 50
 Vtrim3 trim3_src 0 0
 Rtrim3 trim3_src trim3 50
 
+* TEST MODE OFF, ATEST ON THE TESTER'S 0.6 V
+Vtest test_src 0 0
+Rtest test_src test 50
+Vatest atest_src 0 pwl(0 0 1u 0.6)
+Ratest atest_src atest 100
+
 * MACRO
-Xdut inp inn vrefp vrefn vcm iref clk pd trim0 trim1 trim2 trim3 dout ready vdd 0 galley_sigma
+Xdut inp inn vrefp vrefn vcm iref clk pd test trim0 trim1 trim2 trim3 atest dout ready vdd 0 galley_sigma
 
 * OUTPUT LOADS
 Xload_dout dout_load dout vdd 0 sg13g2_buf_1
 Xload_ready ready_load ready vdd 0 sg13g2_buf_1
 
-.tran 0.1n 8.75u
+* The 0.5 ns step ceiling gives the bitstream of a 0.1 ns one, clock for clock,
+* in 0.75 to 0.8 of the CPU time. At 1 ns some bits move by one clock, and
+* without a ceiling the step collapses during the supply ramp.
+.tran 0.5n 8.75u
 .options method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The first tail is xota.xtail in the schematic and XM3 in the drawn core's
+* extraction. The extraction numbers devices in drawing order, so the post
+* stops when XM3 is no longer the tail. Both names are saved, and the missing
+* one is left empty and removed before the write.
 save clk pd dout ready vdd xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.p2 i(vsupply)
-+ @n.xdut.xinteg1.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xinteg2.xota.xtail.nsg13_lv_pmos[ids]
++ @n.xdut.xinteg1.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xinteg1.xcore.xm3.nsg13_lv_pmos[ids]
++ @n.xdut.xinteg2.xota.xtail.nsg13_lv_pmos[ids]
 run
 rusage time
+remzerovec
+wrdata modulator.dat all
 let steps = length(time)
 echo "tran_points = $&steps"
-wrdata modulator.dat clk pd dout ready vdd xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.p2 i(vsupply)
-+ @n.xdut.xinteg1.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xinteg2.xota.xtail.nsg13_lv_pmos[ids]
 .endc
 .end

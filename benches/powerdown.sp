@@ -39,13 +39,20 @@ Rtrim2 trim2_src trim2 50
 Vtrim3 trim3_src 0 0
 Rtrim3 trim3_src trim3 50
 
-Xdut inp inn vrefp vrefn vcm iref clk pd trim0 trim1 trim2 trim3 dout ready vdd 0 galley_sigma
+* TEST MODE OFF, ATEST ON THE TESTER'S 0.6 V
+Vtest test_src 0 0
+Rtest test_src test 50
+Vatest atest_src 0 pwl(0 0 1u 0.6)
+Ratest atest_src atest 100
+
+Xdut inp inn vrefp vrefn vcm iref clk pd test trim0 trim1 trim2 trim3 atest dout ready vdd 0 galley_sigma
 Xload_dout dout_load dout vdd 0 sg13g2_buf_1
 Xload_ready ready_load ready vdd 0 sg13g2_buf_1
 
 * The clock keeps running into the macro, so its input gate's switching counts
 * as part of the power-down current.
-.tran 0.1n 3u
+* A 0.5 ns step ceiling read within 0.1% of 0.1 ns at ff_cold and 85 C in a third of the time.
+.tran 0.5n 3u
 .options method=gear
 .control
 set num_threads=1

@@ -3,6 +3,12 @@ galley-sigma first integrator settling, full-scale input against the opposite DA
 .include $ROOT/blocks/integ1.spice
 .include $ROOT/blocks/integ2.spice
 .include $ROOT/blocks/int1_core.spice
+.include $ROOT/blocks/ota1.spice
+.include $ROOT/blocks/trim_replica.spice
+.include $ROOT/blocks/ota2.spice
+.include $ROOT/blocks/bias.spice
+.include $ROOT/blocks/clkgen.spice
+.include $ROOT/blocks/dac_logic.spice
 
 * The supplies ramp up in the first 50 ns, because the operating point at full
 * supply failed at ss_cold. Clock k (0 to 31) starts at 60 ns + k tclk. After the 32nd phase 1 the clock
@@ -37,6 +43,12 @@ Rtrim2 trim2_src trim2 50
 Vtrim3 trim3_src 0 0
 Rtrim3 trim3_src trim3 50
 
+* TEST MODE OFF, ATEST ON THE TESTER'S 0.6 V
+Vtest test_src 0 0
+Rtest test_src test 50
+Vatest atest_src 0 pwl(0 0 50n 0.6)
+Ratest atest_src atest 100
+
 * DECISIONS
 * q toggles every clock, just after the phase 1 edge as the comparator's
 * would, and is low (d = -1) in the tested clock.
@@ -55,7 +67,7 @@ Rinn inn_src inn 200
 Xclk clk pd p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 Xbias iref trim0 trim1 trim2 trim3 pd vbp_tail1 vbp_tail2 vbp_cas vbn_cas vbn_cm vcmi vdd 0 bias
 Xinteg1 inp inn x1p x1n x2p x2n vrefp vrefn vcm vcmi vbp_tail1 vbp_cas vbn_cas vbn_cm
-+ p1 p1b p1d p1db p2 p2b p2d p2db q qb vdd 0 integ1
++ p1 p1b p1d p1db p2 p2b p2d p2db q qb atest test pd vdd 0 integ1
 Xinteg2 x1p x1n x2p x2n vrefp vrefn vcm vcmi vbp_tail2 vbp_cas vbn_cas vbn_cm
 + p1 p1b p1d p1db p2 p2b p2d p2db q qb vdd 0 integ2
 Cwx1p x1p 0 10f
@@ -72,8 +84,8 @@ Ccmpn x2n 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x1p x1n p2d clk
+save x1p x1n x2p x2n p2d clk
 run
-wrdata settle.dat x1p x1n p2d clk
+wrdata settle.dat x1p x1n x2p x2n p2d clk
 .endc
 .end

@@ -1,8 +1,20 @@
 .subckt clkgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
 
-* INPUT BUFFERS
+* INPUT GATE
+* clkb0 = NAND(CLK, enable). Once the synchroniser holds PD, enable falls and
+* clkb0 stays high, so no node behind the pin toggles in power-down. The gate
+* closes just after a falling CLK edge and reopens with PD, so the first edge
+* that the synchroniser sees is a falling one of CLK, as without the gate.
 XMPI1 clkb0 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ light load on the 50 ohm clock pin
-XMNI1 clkb0 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ light load on the 50 ohm clock pin
+XMNI1 stack clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ at VSS, so CLK never charges the stack node from VDD
+XMPI0 clkb0 enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ holds clkb0 high while stopped
+XMNI0 clkb0 enable stack vss sg13_lv_nmos w=2u l=0.13u ng=1  $ two in series, twice the inverter's width
+XMPE1 enable pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ enable = NAND(PD, pds), minimum
+XMPE2 enable pds vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ minimum
+XMNE1 enable pd enable_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ minimum
+XMNE2 enable_stack pds vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ minimum
+
+* INPUT BUFFERS
 XMPI2 clk0 clkb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ drives the flip-flop switches and one NOR input
 XMNI2 clk0 clkb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ drives the flip-flop switches and one NOR input
 XMPI3 pdn pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ minimum, PD is slow
@@ -27,8 +39,16 @@ XMPS3 sk1 slaveb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ weak keeper
 XMPS4 slave clkb0 sk1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ keeper on while CLK is high
 XMNS4 slave clk0 sk2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeper on while CLK is high
 XMNS3 sk2 slaveb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ weak keeper
-XMPS5 pds slaveb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ drives both NOR gates
-XMNS5 pds slaveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ drives both NOR gates
+
+* While VDD ramps with PD high, the input gate can stop the clock before the
+* master has taken PD. The latch then stayed between the rails up to about 0.8 V
+* at ss_cold and let one p1 and one p2 through. XMNH pulls the master to its PD
+* value while PD is high. It is long and weaker than the keeper, so in normal
+* operation the old value still holds until CLK rises.
+XMNH master pd vss vss sg13_lv_nmos w=0.3u l=4u ng=1  $ long, weaker than the master's keeper
+
+XMPS5 pds slaveb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ drives both NOR gates and the input gate
+XMNS5 pds slaveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ drives both NOR gates and the input gate
 
 * PHASE 1 GATE
 * s1 = NOR(clkb0, pds, p2d), so phase 1 waits for p2d to fall.
