@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix.
+Each failure met while building the modulator, with its cause and the fix.
 Figures name the run that gave them.
 
 Loop bench stalled in its transient
@@ -171,3 +171,779 @@ Fix
    bias before the sample, and the held operating points after it converge
    without help. ``ota1_loop`` at ss_cold gave the same margins to 0.01 deg
    and an output common mode 0.4 mV higher.
+
+Replica mirrors moved the gm reading over process
+-------------------------------------------------
+
+Seen
+   ``trim`` with the first trim_replica (NMOS mirrors 20/2 um, weak
+   inversion): after trim, 10.5% at ss_hot and 1.32 V and 11.2% at ff_cold
+   and 1.08 V, against 12%. At code 6 the replica's pair gm moved -4.8% and
+   +5.4% from tt, as ota1's pair did (-4.9%, +5.3%), but the gm read at ATEST
+   moved -8.1% and +7.8%.
+
+Cause
+   The mirrors that bring the pair's current to ATEST ran in weak inversion
+   with their diodes near 0.3 V and their outputs at 0.6 V. Their gain then
+   follows the drain voltage difference and the slope factor, which move
+   with process, so the reading carried about 3% of gain error each way.
+
+Fix
+   NMOS mirrors 4/4 um and PMOS mirrors 10/4 um in strong inversion. The
+   reading over ota1's pair gm now stays within 0.5% from ss to ff at code 6
+   (runs of the search deck and ``ota1_loop`` at 27 C and 1.2 V). The pair
+   drains sit near 0.5 V, 0.3 V below the tail.
+
+ota1's unity-gain frequency rises faster than gm
+------------------------------------------------
+
+Seen
+   With the mirrors mended, ``trim`` at ss_hot still chose code 11 and read
+   216.5 MHz at 1.2 V, 5.6% high. At a fixed code the estimate followed
+   ota1 within 1% at every process corner.
+
+Cause
+   Over the codes at tt, ota1's unity-gain frequency goes as the replica's
+   gm to the power 1.21 (170.3 MHz at code 2, 239.8 MHz at code 11). The
+   code raises the folding branches' current with the tail, which moves
+   the folding-node pole up and puts more of the pair's current into the
+   output. A replica of the pair alone cannot show that.
+
+Fix
+   The estimate takes gm to a fitted exponent about its value at tt
+   (``galley_sigma/trim.py``). ss_hot now chooses code 10 (2.45% at 1.2 V).
+
+Trim constants
+--------------
+
+``design/trim_design.py`` (``make trim-design``) fits the constants of the
+trim procedure at tt, 27 C and 1.2 V from the trim bench's own decks, with
+the MIM at its typical, worst and best corner at code 6 and at codes 2, 4,
+6, 8 and 11 at the typical MIM. Its last run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - From
+   * - c_fixed
+     - 47.10 fF
+     - 1/f linear in the replica's capacitance over the MIM corners
+   * - scale
+     - 0.0582
+     - same fit; the MIM share of ota1's load is 0.676
+   * - gm_reference
+     - 0.19811 mS
+     - replica gm at code 6
+   * - exponent
+     - 1.091
+     - ln f against ln gm over the codes
+   * - typical_hz
+     - 216.80 MHz
+     - the estimate at tt and code 6; ota1 itself gives 216.81 MHz
+
+The estimate meets ota1's own figure within 0.01 MHz at the three MIM
+corners and within 0.5 MHz over the codes. The
+search deck holds the drawn replica's plate wiring (see "Search deck read
+less capacitance than the pins"). The constants must be fitted again
+whenever ota1, trim_replica or the bias changes.
+
+Estimate capacitors on ota1's ports went nowhere
+------------------------------------------------
+
+Seen
+   ``trim`` at tt after ota1's own wire and plate estimates moved into
+   ``benches/ota1_loop.sp``: 207.01 MHz at code 6, not 205.00 MHz.
+
+Cause
+   The bench wrote them as ``Cccp xota.outp 0 10f``. ngspice names only a
+   subcircuit's inner nodes by the instance path; a port takes its outside
+   name, so ``xota.outp`` was a new node with nothing else on it.
+
+Fix
+   The port nodes are written by their outside names (``outp``), and only
+   the inner ones (``xota.crbp``, ``xota.foldp``) by the path. The loop deck
+   gives 205.00 MHz again.
+
+Extracted core ran four times slower
+------------------------------------
+
+Seen
+   ``signoff sim signoff/int1-core.toml settle --corner tt`` on Magic's
+   extraction took about 12 minutes against 3.3 minutes on the schematic.
+
+Cause
+   Magic gives one MOS instance a finger: 412 PSP instances in the core
+   against 64 devices in the schematic. ngspice's time goes with the count.
+
+Fix
+   ``layout/merge_fingers.py`` joins the fingers that share gate, bulk,
+   length and both diffusion nets into one device with ng fingers and the
+   summed width, areas and perimeters on their own nets. Every capacitor is
+   kept. signoff takes the result as the cell's extracted netlist after
+   checking it against the schematic. Settling at tt moved from 9.83 ns to
+   9.64 ns (the first run also held the earlier replica mirrors).
+
+Search deck read less capacitance than the pins
+-----------------------------------------------
+
+Seen
+   ``signoff sim signoff/galley-sigma.toml trim_pins --corner tt``: the
+   whole macro read 1.7176 pF of replica capacitance at ATEST, the search
+   deck 1.6171 pF (6.2%). The gm readings agreed within 0.03%.
+
+Cause
+   The search deck held the replica's schematic. Extraction finds 88.6 fF
+   more on the replica's plate (58.9 fF of it to VSS, mostly the TopMetal1
+   joins of the eight units over their own bottom plates). The main array's
+   units carry the same wiring, so it is part of what a tester reads.
+
+Fix
+   ``benches/trim.py`` sums the capacitors on ``xreplica_plate`` in the
+   drawn core's extraction and adds them to a copy of the replica in the
+   search deck. ``make trim-design`` was run again on that deck, which moved
+   c_fixed from 49.09 fF to 44.09 fF and left the other constants as they
+   were. The pins and the search deck now agree within 0.72% on capacitance
+   and 0.03% on gm at tt (same command).
+
+Loop harness held a mismatch sample's outputs apart
+---------------------------------------------------
+
+Seen
+   The first ``ugf_trimmed_mismatch`` run (``signoff sim
+   signoff/galley-sigma.toml trim --corner tt``, three samples) missed with
+   12.08% at 1.08 V on sample 2, although the search chose a code within
+   1.1% of ota1's own figure at 1.2 V.
+
+Cause
+   For the AC runs the loop harness holds both summing nodes at VCMI, so
+   ota1 sits open-loop at DC. Sample 2's input offset times the DC gain put
+   outp at 0.803 V and outn at 0.403 V, and at 1.08 V the side near the
+   rail lost gain. At the nominal corner, without mismatch, the outputs are
+   equal, so no earlier run showed it.
+
+Fix
+   In the held operating points each summing-node hold follows half the
+   output difference (``benches/ota_loop.inc``, ``null``), which nulls the
+   offset and leaves the outputs within 4 mV. The held loops are open in
+   the AC runs, so the stability and unity-gain figures at the corners are
+   unchanged (205.00 MHz at tt). Sample 2 then gave 6.09% at 1.08 V, the
+   worst of the nine points (same command).
+
+Extracted core settled late at ss_hot
+-------------------------------------
+
+Seen
+   ``signoff sim signoff/int1-core.toml settle --corner ss_hot`` on the
+   first drawn core: 12.636 ns against the 12 ns row (10.234 ns on the
+   schematic, same command with ``--schematic``). x1's common mode ended at
+   0.670 V, 70 mV above VCM, where the schematic gave 0.595 V.
+
+Cause
+   We ran the same deck with groups of extracted capacitors deleted from a
+   copy of the netlist (``-D extracted=...``). Without the capacitors on
+   outp and outn it gave 11.161 ns, without those on the summing nodes
+   11.66 ns, without those on the folding, source and tail nodes 12.596 ns.
+   The outputs carry about 250 fF of wiring, a fifth of the 1.3 pF the plan
+   budgets, and the summing nodes about 150 fF. Deleting only the 30
+   capacitors between clock lines and the CMFB's nodes brought the common
+   mode back to 0.598 V. The largest was 10.1 fF from p1b to crtn, a Metal4
+   track beside it along the switch row, against the 50 fF of Cr.
+
+Fix
+   Two attempts, both recorded here.
+
+   1. Channel tracks are ordered with analog nets at the bottom, bias and
+      supply tracks above them as a shield and clocks and logic at the top,
+      and track and spine spaces went from 0.42 um and 0.4 um to 1 um
+      (``layout/int1_core.py``). The outputs fell to about 220 fF, p1b to
+      crtn to 1.3 fF, and x1's common mode to 0.600 V. Settling at ss_hot
+      became 12.139 ns, still over.
+   2. ota1's tail bank diode in the bias went from 20 um to 18 um
+      (4.5 um fingers), which raises ota1's current by 11% at every code.
+      ota1 draws 808 uA at tt (``ota1_loop``), the unity-gain frequency at
+      tt and code 6 is 216.81 MHz, and the trim constants were fitted again.
+      Settling on the attempt-1 core became 11.522 ns at ss_hot and
+      10.848 ns at ss_cold (a copy of the settle deck with the new bias).
+
+Replica gm flattened at high codes
+----------------------------------
+
+Seen
+   After ota1's current went up 11%, ``signoff sim signoff/galley-sigma.toml
+   trim --corner ss_hot`` on mismatch sample 2 stopped with "not
+   increasing": the estimate at code 14 was below that at code 12. Without
+   mismatch ss_hot chose code 11 where ota1 gave 5.4% above typical at
+   1.2 V.
+
+Cause
+   With INP and INN at the tester's 0.30 V the replica's tail node sits at
+   0.90 V (ss, code 14), and the 4 um by 4 um NMOS diodes of the difference
+   mirrors lifted the pair's drains to 0.63 V and 0.66 V. The pair had
+   0.25 V across it and lost gm as the code rose, while ota1's pair, with
+   its drains on the folding nodes near 0.25 V, did not.
+
+Fix
+   The four NMOS mirror devices of the replica went to 10 um by 4 um in two
+   fingers. ``make trim-design`` then gave a replica gm 5.5% higher at tt
+   and code 6, and an exponent of 1.091 in place of 1.282, so most of the
+   exponent that "ota1's unity-gain frequency rises faster than gm" put
+   down to the folding branches came from this compression. The estimate
+   now follows ota1 within 0.5 MHz from code 2 to code 11 at tt.
+
+Step ceiling of the modulator bench
+-----------------------------------
+
+The modulator bench simulates 8.75 us (280 clocks) with gear integration. It is
+the longest run in CI, and its 0.1 ns step ceiling had never been compared with
+a coarser one. We ran it at tt with ceilings of 0.1, 0.5 and 1 ns and without a
+ceiling (ngspice then takes tstop/50, 175 ns), each in its own folder under
+``build/hc/``, and then ran 0.1 and 0.5 ns at ss_cold and ff_cold. The two runs
+of a pair always used the same netlist. The blocks and the drawn core changed
+during the study, so the first tt pairs and the later pairs (tt, ss_cold,
+ff_cold) hold different figures.
+
+The tolerance was fixed before any comparison, against the 0.1 ns run:
+
+- DOUT identical at every start of p2 from PD falling to the end of the run
+  (231 clocks)
+- x1 and x2 (differential) within 2 mV at every end of p2 after READY
+- mean_error_pct identical, wake_us and ready_margin_us within one clock,
+  power_mw within 1%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ceiling
+     - Points
+     - Steps a clock
+     - CPU s
+     - mean_error_pct
+     - wake_us
+     - ready_margin_us
+     - power_mw
+     - Bits that differ
+     - x1, x2 (mV)
+   * - tt (first)
+     - 0.1 ns
+     - 142,289
+     - 508
+     - 876
+     - 0.000
+     - 0.297
+     - 1.750
+     - 1.505
+     - reference
+     -
+   * - tt (first)
+     - 0.5 ns
+     - 82,471
+     - 295
+     - 676
+     - 0.000
+     - 0.297
+     - 1.750
+     - 1.505
+     - 0
+     - 0.08, 0.53
+   * - tt (first)
+     - 1 ns
+     - 76,488
+     - 273
+     - 574
+     - 0.000
+     - 0.297
+     - 1.750
+     - 1.505
+     - 34
+     - 199, 143
+   * - tt (first)
+     - none
+     - stopped at 0.43 us
+     -
+     - 9
+     -
+     -
+     -
+     -
+     -
+     -
+   * - tt
+     - 0.1 ns
+     - 145,700
+     - 520
+     - 898
+     - 0.781
+     - 0.329
+     - 1.719
+     - 1.592
+     - reference
+     -
+   * - tt
+     - 0.5 ns
+     - 86,124
+     - 308
+     - 724
+     - 0.781
+     - 0.329
+     - 1.719
+     - 1.592
+     - 0
+     - 0.02, 0.23
+   * - ss_cold
+     - 0.1 ns
+     - 141,582
+     - 506
+     - 909
+     - 0.000
+     - 1.048
+     - 1.000
+     - 1.170
+     - reference
+     -
+   * - ss_cold
+     - 0.5 ns
+     - 85,104
+     - 304
+     - 678
+     - 0.000
+     - 1.048
+     - 1.000
+     - 1.170
+     - 0
+     - 0.07, 0.56
+   * - ff_cold
+     - 0.1 ns
+     - 149,176
+     - 533
+     - 875
+     - 0.000
+     - 0.328
+     - 1.719
+     - 1.915
+     - reference
+     -
+   * - ff_cold
+     - 0.5 ns
+     - 86,975
+     - 311
+     - 670
+     - 0.000
+     - 0.328
+     - 1.719
+     - 1.915
+     - 0
+     - 0.20, 0.17
+
+Points is the deck's tran_points. CPU is user plus system time of the whole
+``signoff sim`` call. The machine was shared with other runs, so CPU times
+scatter by about 10% between otherwise equal runs. The x1 and x2 columns give
+the largest difference at an end of p2 anywhere after PD falls.
+
+- At 0.5 ns every corner gives the same bitstream, x1 and x2 stay within
+  0.6 mV of the 0.1 ns run, and every figure agrees to its printed digit. The
+  run takes about 0.6 of the points and 0.75 to 0.8 of the CPU time.
+- At 1 ns, 34 of the 231 bits differ from the third clock after PD falls. They
+  come in adjacent pairs (01 against 10), so the mean and every other figure
+  still agree. The figures alone therefore cannot judge a ceiling, and the
+  clock-by-clock bitstream must be compared.
+- Without a ceiling, ngspice stops with "timestep too small" at 0.43 us,
+  during the supply ramp.
+
+We adopted 0.5 ns in ``benches/modulator.sp``. It saves about 200 CPU-seconds a
+run, and a whole ``signoff run`` makes seven such runs (four corners and three
+mismatch samples), so CI should drop by about 23 CPU-minutes. Note that no run
+finer than 0.1 ns was made, so the reference is the old setting and not a
+converged answer.
+
+The powerdown bench took the same comparison on its one figure. At the row's
+corner (ff_cold, 85 C) the 0.5 ns ceiling gives 0.9078 uA against 0.9069 uA
+(0.1%), with 8,736 points and 42 CPU-seconds against 32,695 points and
+125 CPU-seconds. At tt it gives 0.0475 uA against 0.0464 uA. That deck may take
+``.tran 0.5n 3u`` as well.
+
+Modulator bench lost the first tail on the drawn core
+-----------------------------------------------------
+
+Seen
+   ``signoff sim build/helper_c.toml modulator --corner tt`` simulated all
+   8.75 us and then stopped at ``wrdata`` with "no such vector
+   @n.xdut.xinteg1.xcore.xota.xtail.nsg13_lv_pmos[ids]", so no figure was
+   printed.
+
+Cause
+   The extracted core has no ``xota.xtail``. ``layout/merge_fingers.py``
+   numbers the merged devices in drawing order, and the tail was XM1 in one
+   build of the layout and XM3 in the next.
+
+Fix
+   The deck saves both names, drops the empty one with ``remzerovec`` and
+   writes every saved vector, so the schematic (``--schematic``) and the
+   extraction both run. The post finds the device with gate vbp_tail between
+   vdd and xota_tail in the run's netlist, and stops with its name when the
+   deck probes another one. The supply current is read as ``vsupply#branch``.
+   A stable instance name for the tail from the layout script would remove the
+   edit after each change of the layout.
+
+Power-down current
+------------------
+
+In power-down the bias turns every mirror off, both OTAs have their tail and
+source gates at VDD, and clkgen's input gate (``clkb0 = NAND(CLK, enable)``,
+``enable = NAND(PD, pds)``) stops the clock behind the pin once the
+synchroniser holds PD. What remains is leakage. The row is held at ff_cold
+(1.32 V) with the temperature raised to 85 C.
+
+.. list-table:: ``signoff sim signoff/galley-sigma.toml powerdown --corner ff_cold --at temp=85``
+   :header-rows: 1
+
+   * - Circuit
+     - pd_current
+   * - First cut, no input gate
+     - 1.921 uA
+   * - First drawn core with the trim replica, no input gate
+     - 2.003 uA
+   * - Same core, input gate
+     - 0.788 uA
+   * - Reordered core tracks, 10/4 um replica mirrors, 18 um ota1 tail diode,
+       bootstrapped input switches, input gate
+     - 0.905 uA
+   * - Same, with XMNH in the synchroniser
+     - 0.907 uA
+
+Without the gate, CLK switched the input inverter, the clk0 buffer, the
+synchroniser's switches and one input of each phase gate in power-down,
+1.2 uA at 1.32 V, the same as 28 fF switched at 32 MHz.
+
+Input gate in normal operation
+   We compared the gated clkgen, with XMNH (below), against the ungated one.
+
+   * ``clkgen`` bench at tt and ff_cold: non-overlap 0.7184 ns and
+     0.4769 ns, delayed gap 0.321 ns and 0.211 ns, 128 hand-overs, no
+     glitch. Every figure is within 0.3 ps of the ungated clkgen.
+   * PD released at 16 points of the clock period, and raised again about
+     six clocks later, at tt, ff_cold, ss_cold and fs at 1.08 V and -40 C: the
+     first phase is p2 in every case, as before, and its first rising edge
+     comes at most 37 ps later. No first pulse is shorter than 14.28 ns. When
+     PD rises, the last phase ends on the same edge as before, so no phase is
+     cut.
+   * PD released in 0.1 ns steps around the falling CLK edge at tt: the
+     latest release that this edge still takes moved from 75 ps to between
+     75 ps and 175 ps before the edge. A release inside that window now
+     starts the phases one clock later.
+
+Phases while VDD ramps
+   With the gate alone, a p1 and a p2 went through while VDD ramped with PD
+   high. The gate closes as soon as ``pds`` looks high, and during the ramp
+   that happened before the master had ever taken PD. The latch then stayed
+   between the rails, up to VDD = 0.79 V at ss_cold, and settled on "PD low".
+   The phases ran for one clock until the next falling edge took PD. XMNH, a
+   0.3/4 um NMOS from the master to VSS with its gate on PD, pulls the master
+   to its PD value while PD is high. It is weaker than the master's keeper,
+   so a PD that rises while CLK is low still waits for the next falling edge
+   (checked at fs, 1.08 V, -40 C, where the keeper is weakest against it).
+
+   .. list-table:: Peak of p1, p2, p1d, p2d with PD high, VDD ramped over 1 us, clkgen alone
+      :header-rows: 1
+
+      * - clkgen
+        - tt
+        - ff_cold
+        - ss_cold
+      * - No input gate
+        - 17, 13, 19, 17 mV
+        - 14, 11, 15, 15 mV
+        - 14, 12, 14, 14 mV
+      * - Input gate
+        - 167, 556, 498, 561 mV
+        - 321, 528, 537, 533 mV
+        - 822, 805, 824, 807 mV
+      * - Input gate and XMNH
+        - 14, 18, 18, 21 mV
+        - 12, 15, 15, 17 mV
+        - 13, 14, 15, 15 mV
+
+   The stray phases moved the floating integrator outputs (x1 at 0.32 V
+   instead of 0.40 V when PD fell at ss_cold), and the modulator's wake-up
+   took one clock more.
+
+   .. list-table:: ``modulator`` wake_us on the core with reordered tracks
+      :header-rows: 1
+
+      * - clkgen
+        - tt
+        - ss_cold
+      * - No input gate
+        - 0.329 us
+        - 1.016 us
+      * - Input gate
+        - 0.360 us
+        - 1.048 us
+      * - Input gate and XMNH
+        - 0.329 us
+        - 1.016 us
+
+   These runs used a copy of the modulator deck whose ota1 tail probe names
+   that extraction's tail device. The tt figure with the gate alone was taken
+   from the same waveforms with ota2's tail and both common modes, because
+   ota1's tail probe in that run named another device. x1's common mode set
+   the wake-up in every run here.
+
+Planted fault
+   With XMNH, ``clock_gate_polarity`` no longer fails ``pd_current``: it
+   gives 0.825 uA, against 65.0 uA with the gate alone. XMNH sets the
+   synchroniser to PD while VDD ramps, the gate closes, and the faulty
+   master never samples PD again while PD stays high. The fault now shows
+   only once PD falls, so it must be aimed at another row. A bias power-down
+   pull-up on the wrong polarity (``Xoff1`` gated by PD) gave 1.627 uA, so
+   that slip cannot stand in for it on this row.
+
+Where the current goes
+   A copy of the powerdown deck with a 0 V source in each block's supply
+   gave the split below (reordered core, input gate, 0.905 uA in all). The
+   device figures are the kit devices' terminal currents at VDD at the end of
+   the power-down window, which add up to 0.875 uA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Current
+      * - integ1 (int1_core with ota1 and the trim replica, switches, DAC logic)
+        - 391 nA
+      * - clkgen
+        - 249 nA
+      * - integ2 (ota2, switches, DAC logic)
+        - 111 nA
+      * - bias
+        - 81 nA
+      * - sd_ctrl's six output buffers
+        - 35 nA
+      * - comparator
+        - 26 nA
+      * - bench loads on DOUT and READY
+        - 12 nA
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - State in power-down
+        - Current
+      * - Replica difference mirror, Xsink1 and Xsink2 (10/4 um NMOS) fed by Xsource and Xturn
+        - gates at 1 mV and 8 mV, 1.1 V across
+        - 154 nA
+      * - ota1 tail, 400/0.5 um PMOS
+        - gate at VDD
+        - 101 nA
+      * - clkgen phase drivers, the off device of each of the eight outputs
+        - phases low
+        - 148 nA
+      * - ota2 tail, 200/0.5 um PMOS
+        - gate at VDD
+        - 55 nA
+      * - ota1 top sources, 2 x 240/0.5 um PMOS
+        - gate at VDD
+        - 53 nA
+      * - bias power-down pull-ups (Xoff1, Xoff2, Xoffpc, Xoffi)
+        - on, feeding the leakage on their nodes
+        - 70 nA
+      * - ota2 top sources, 2 x 120/0.5 um PMOS
+        - gate at VDD
+        - 28 nA
+      * - DAC logic of both integrators
+        - p2d low
+        - 44 nA
+      * - integ1's two bootstrapped input switches
+        - p1d low
+        - 24 nA
+
+   All of it is subthreshold leakage. At ff and 85 C an off PMOS leaks about
+   0.25 nA/um at 0.5 um and 3.6 nA/um at 0.13 um, and an off NMOS about
+   4.5 nA/um at 0.13 um. The kit's NMOS at 4 um length leaks more, about
+   8 nA/um with 1.1 V across it, which is why the replica's mirror is the
+   largest single item. Cutting the clock drivers or the OTA sources would
+   cost edges or gm, and the two largest items are in the drawn core.
+
+   A 4/0.13 um PMOS between VDD and the sources of Xturn and Xsource, gated by
+   ``enb``, takes the replica's mirror out: 0.908 uA to 0.814 uA with the core
+   as schematic (``--schematic``). That is a change to the drawn core and is
+   not made here.
+
+Integrator common modes
+-----------------------
+
+Each OTA's SC CMFB charges its Cr to VCM - vbn_cm in phase 2 and puts it
+beside Cc, between the outputs and the sink gates (cmfb), in phase 1. In
+steady state
+
+   x_cm - VCM = (V(cmfb) - V(vbn_cm)) + (V(Cc) - (VCM - V(vbn_cm)))
+
+The first term is the gate voltage above vbn_cm that the sinks need to carry
+the tail and source currents, and it reaches the output one to one. We call
+it the bias term. The second, the SC term, is what charge injection, clock
+feedthrough and wiring coupling leave on Cc. The ratio of Cc to Cr sets only
+how fast the loop settles. vcmi (0.22 V) is the top plates' reference in
+phase 1 and does not enter either term.
+
+The figures come from a deck outside the project's benches: integ1 and
+integ2 with clkgen, bias and the comparator, the loop closed at half-scale
+DC, 80 clocks at tt (36 on the reordered core), each node sampled 1 ns
+before its phase ends and averaged over the last 32 clocks (16). On the same core the modulator bench gave
+x1 and x2 within 0.5 mV of it.
+
+.. list-table:: Common modes against VCM at tt, end of phase 1 and end of phase 2
+   :header-rows: 1
+
+   * - Core
+     - x1
+     - x2
+   * - Schematic, first bias
+     - -4.4, -8.8 mV
+     - +15.3, +11.6 mV
+   * - First drawn core
+     - +89.7, +89.4 mV
+     - +18.8, +16.3 mV
+   * - Same, p1b to crtn set to 1.34 fF in the extraction
+     - +11.5, +11.8 mV
+     - +17.9, +15.3 mV
+   * - Reordered tracks, 18 um ota1 tail diode
+     - +3.1, +1.2 mV
+     - +9.1, +6.5 mV
+
+.. list-table:: Terms at the end of phase 2
+   :header-rows: 1
+
+   * - Core
+     - x1 bias term
+     - x1 SC term
+     - x2 bias term
+     - x2 SC term
+   * - Schematic, first bias
+     - +0.2 mV
+     - -9.0 mV
+     - +19.2 mV
+     - -7.6 mV
+   * - First drawn core
+     - +0.1 mV
+     - +89.3 mV
+     - +19.8 mV
+     - -3.5 mV
+   * - Reordered tracks, 18 um ota1 tail diode
+     - +1.1 mV
+     - +0.1 mV
+     - +11.1 mV
+     - -4.6 mV
+
+x1 on the schematic
+   The offset is the SC term of ota1's minimum CMFB switches on their 50 fF
+   plates, about 0.9 fC a clock over the two of them. Half of it lands when
+   phase 1 ends. The bias term is 0.2 mV, so vbn_cm matches ota1's sinks.
+
+x1 on the first drawn core
+   A p1b track ran beside the crtn plate with 10.1 fF against 1.2 fF to
+   1.3 fF on the other refresh plates. p1b falls as Cr joins cmfb and rises
+   after the switch has opened, which left about 8 fC a clock on cmfb.
+   Setting that one capacitor to 1.34 fF in a copy of the extraction brought
+   x1 from +89.4 mV to +11.8 mV. With the reordered tracks the coupling is
+   1.34 fF and x1 is +1.2 mV.
+
+x2
+   The offset is ota2's bias term. vbn_cm copies ota1's folding current
+   density, and ota2, typed out with ota1's finger counts, has sinks of 3 um
+   fingers against ota1's 6 um. With the first bias, ota2's sinks carried
+   193 uA at 0.440 V against ota1's 367 uA at 0.420 V, at nearly the same
+   density (8.0 and 7.7 uA/um) but 18 mV less drain voltage. When ota1's
+   tail diode went to 18 um, vbn_cm rose from 420.1 mV to 428.5 mV with
+   ota1's current and the term fell to +11.1 mV. We tried three mends
+   outside the drawn core, on the cores named:
+
+   * ota2's bias diode in 2.5 um fingers like ota2's tail (first core): ota2
+     current 3.6% lower, bias term +16.3 mV.
+   * the same diode at 21 um: ota2 current 7.8% lower, bias term +12.2 mV.
+   * ota2 typed out with ota1's finger widths and half the fingers
+     (reordered core): bias term -7.4 mV, x2 -13.2 mV.
+
+   None beats the present +6.5 mV and each costs ota2's gm or its
+   agreement with the sizing script, so the bias and ota2 are left as they
+   are. At tt both common modes now sit within 10 mV of VCM at the end of
+   both phases.
+
+Input sampling distorted at ss_cold
+-----------------------------------
+
+Seen
+   ``sampling`` gave -88.6 dBc at tt, -72.2 at ss_hot, -56.3 at ss_cold and
+   -94.1 at ff_cold against the -78.2 dBc row. The row's limit is the noise
+   budget's 0.30e-9 V^2 of harmonics against the 0.02 V^2 of a -6 dBFS
+   signal; the -68 dBc first written for it does not follow from those two
+   numbers and would have let the harmonics alone use up the SNDR row. At ss_cold H3 was -57.6 dBc.
+   A transmission gate twice as wide gave -59.6 dBc there, and a top-plate
+   p1 switch of half the size gave -59.4 dBc.
+
+Cause
+   The input transmission gate sits at 0.6 V, where at 1.08 V and -40 C
+   neither device has much overdrive. Its on-resistance went from 109 to
+   1760 ohm over 0.45 to 0.75 V. The channel charge of the top-plate switch
+   splits between VCMI and the Cs1 branch in a ratio set by that resistance,
+   so the injected charge followed the input. Incomplete settling of the DAC
+   step through the same resistance came next (H3 -73 dBc).
+
+Fix
+   Each input switch is now a bootstrapped NMOS (``bootstrap_switch`` in
+   ``blocks/integ1.spice``). A 0.49 pF MIM capacitor is charged to VDD while
+   p1d is low and is placed between the input and the gate of a 20/0.13 um
+   NMOS while p1d is high, so the switch sees a nearly constant Vgs. It runs
+   from p1d and p1db alone. The top-plate switch is unchanged.
+
+   * The capacitor's bottom plate is held at VSS for about 0.2 ns after p1d
+     rises, through a second pull-down driven by p1db through two inverters.
+     Released at once, the bottom plate floated while the gate drew its
+     charge from the top plate. It then fell 0.25 V below VSS and put 1.55 V
+     across the start-up devices at ff_cold.
+   * The wells of both PMOS devices on the boosted node are tied to that node.
+     The gate is cleared through an NMOS cascode whose gate is at VDD.
+   * PD stops the clocks with p1d low, so the capacitor stays charged through
+     power-down and the supply ramp. It reads VDD at the first p1d edge.
+
+Results of the sampling network on the extracted core, schematic clkgen
+and bias:
+
+=========  ==============  ================  =====================
+Corner     Before (dBc)    Bootstrap (dBc)   Vgs over 0.5 to 0.7 V
+=========  ==============  ================  =====================
+tt         -88.6           -125.8
+ss_hot     -72.2           -126.6
+ss_cold    -56.3           -124.4            0.935 to 0.953 V
+ff_cold    -94.1           -123.0            1.107 to 1.129 V
+=========  ==============  ================  =====================
+
+The sampled differential voltage follows the input with a gain of 0.99986
+at ss_cold (1.0084 before). What remains is the RC lag of the 200 ohm source
+and about 75 ohm of switch, which is linear.
+
+Other rows seen with the bootstrap:
+
+* ``settle``: 8.695 ns at tt and 11.429 ns at ss_hot (8.768 and 11.429
+  before). The settle bench's input step at tt grew from 191.5 to 198.6 mV,
+  because the transmission gate had not finished sampling the full-scale
+  input.
+* ``powerdown`` at ff and 85 C: 0.907 uA, against 0.872 uA with the
+  transmission gates. The 35 nA is subthreshold leakage of the devices that
+  have VDD across them in power-down (XPtop, XNpass, XNhold). There is no
+  static path.
+
+Reliability
+   At ff_cold (1.32 V) no gate-source or gate-drain voltage exceeds 1.37 V.
+   The worst cases are 50 ps spikes of clock feedthrough at the edges of p1d.
+   The NMOS devices whose gate is the boosted node (the switch, XNinput and
+   XNhold) see up to 1.82 V from gate to substrate while their channel is
+   inverted. The oxide then sees Vgs, which is 1.13 V at most. The kit has
+   no isolated NMOS that would let the bulk follow the input. XNcascode holds
+   1.20 V drain to source while off, and 1.23 V at ss_cold.
+
+The clock generator now sees far less gate on p1d and p1db than the 40/80 um
+transmission gates gave. The load estimates in ``benches/clkgen.sp`` still
+count the old gates.

@@ -155,3 +155,98 @@ cases. Each was checked by the shortest run that shows it.
        the p2d edge.
      - ``settling`` at every corner; the measurement's tests in
        ``tests/test_measure.py``.
+
+Review of the first cut and of the trim test mode
+-------------------------------------------------
+
+The first cut and the test mode that replaces R15's open item were read
+again against the specification. R15 is closed by R18, R20 and R21 together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - ota1's load is only about two thirds MIM. At tt and code 6 the MIM
+       corners move the replica's capacitance by +9.8% and -9.8% but ota1's
+       unity-gain frequency by only -6.0% and +6.7% (192.8 and 218.8 MHz
+       against 205.0 MHz). A trim on gm over the replica's capacitance alone
+       over-corrects by about 4%.
+     - serious
+     - The procedure estimates the frequency from gm over
+       C_fixed + s C_replica, with C_fixed and s fitted at tt over the three
+       MIM corners by ``design/trim_design.py``.
+     - ``ugf_trimmed`` at every row corner and supply, and
+       ``ugf_trimmed_mismatch``.
+   * - R19
+     - The settle bench printed only integ1's settling. integ2 integrates in
+       the same phase with half the current (ota2's gm is 1.70 mS against
+       2.04 mS), so a slow second stage would not have been seen.
+     - minor
+     - The bench also prints integ2's settling in the tested phase 2.
+     - Project row ``settling_integ2`` (12 ns) at every corner.
+   * - R20
+     - sd_ctrl loaded TRIM only while READY was low. After wake-up a tester
+       could not change the code, so each step of a bisection would have
+       cost a power-down cycle and another 66 clocks.
+     - serious
+     - TEST also holds the trim register open, loading TRIM on every clock.
+     - ``trim_pins`` loads the code under TEST; ``logic_bench`` (pending)
+       will check the rule in the RTL.
+   * - R21
+     - With CLK running, integ1's input switches draw sampling charge through
+       the input pins and the capacitance replica pulses ATEST, so a gm
+       reading taken while the modulator runs mixes both into I(ATEST).
+     - serious
+     - gm is read with CLK stopped low (phase 2 held, input switches open,
+       the capacitance replica empty), and the capacitance as the rise of
+       I(ATEST) over its CLK-stopped value with INP = INN, so the gm path's
+       offset cancels.
+     - Project rows ``trim_pins_gm`` and ``trim_pins_capacitance``: the pin
+       sequence on the whole macro against the search deck, at tt.
+   * - R22
+     - ``benches/clkgen.sp`` and ``benches/comparator.sp`` fed no row, so CI
+       never ran the clock gaps or the comparator's offset and a regression
+       there would pass.
+     - minor
+     - Both benches feed project rows at every corner, with the comparator's
+       offset on five mismatch samples at tt. The clock bench's loads now
+       follow the gate widths on each phase, and the comparator's bit is
+       also read at the end of phase 2, where the DAC uses it.
+     - ``clock_nonoverlap``, ``clock_delayed_gap``, ``clock_glitches`` and
+       ``comparator_decisions`` at every corner, ``comparator_offset`` on
+       five samples at tt.
+   * - R23
+     - The power-down current at ff and 85 C was 1.921 uA against the 2 uA
+       row, with half of the plan's margin used and no list of its sources.
+     - minor
+     - clkgen's input gate stops CLK behind the pin in power-down, and XMNH
+       sets the synchroniser to PD while VDD ramps. The contributors are
+       listed in "Power-down current" in ``doc/design_notes.rst``.
+     - ``pd_current`` at ff and 85 C, and the planted fault
+       ``clock_gate_polarity_phases``.
+   * - R24
+     - The modulator bench ran with a 0.1 ns step ceiling that was never
+       compared with a coarser one, and it is the longest run in CI.
+     - minor
+     - A 0.5 ns ceiling gave the same bitstream clock by clock and x1 and
+       x2 within 0.6 mV at tt, ss_cold and ff_cold, and is adopted; 1 ns
+       changed 34 bits. See "Step ceiling of the modulator bench" in
+       ``doc/design_notes.rst``.
+     - The runs of that note; ``modulator`` at every corner.
+   * - R25
+     - At tt, x1's and x2's common modes settled 6.6 mV below and 14 mV above
+       VCM with no known cause, using part of the 10 mV wake-up window's
+       meaning and of the output swing.
+     - minor
+     - x1's offset was the SC CMFB's own switch charge on its 50 fF plates,
+       x2's the bias term of ota2's sinks. On the drawn core a p1b track
+       beside crtn moved x1 by 89 mV, and the reordered tracks mended it.
+       See "Integrator common modes" in ``doc/design_notes.rst``.
+     - ``wakeup``, ``settling`` on the extracted core, and the runs named in
+       that note.
