@@ -82,7 +82,8 @@ set num_threads=1
 * It starts from zero (uic), because the operating point at full supply failed
 * at ss_cold; 32 clocks set the bias and the CMFB node before the sample.
 save v(outp) v(outn) v(xota.cmfb) i(vdd) i(vota)
-tran 0.1n 1000n uic
+* A 0.5 ns ceiling gave every figure of ota1_loop at ss_cold to its printed digit in half the time.
+tran 0.5n 1000n uic
 let tsample = 31*31.25e-9 + 14.3e-9
 meas tran vcmfb find v(xota.cmfb) at=tsample
 meas tran voutp find v(outp) at=tsample

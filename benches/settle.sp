@@ -78,7 +78,8 @@ Cwx2n x2n 0 10f
 Ccmpp x2p 0 5f
 Ccmpn x2n 0 5f
 
-.tran 20p 1100n
+* A 50 ps ceiling gave settling within 0.02 ns and the step within 0.1 mV of 20 ps at ss_hot, in half the time.
+.tran 50p 1100n
 .options method=gear
 .control
 set num_threads=1

@@ -165,7 +165,7 @@ def main():
 
     # ERROR AT THE ROW'S SUPPLY
     after, vocm = decks.ugf(code, row_supply)
-    untrimmed, _ = decks.ugf(NOMINAL_CODE, row_supply)
+    untrimmed = after if code == NOMINAL_CODE else decks.ugf(NOMINAL_CODE, row_supply)[0]
 
     print("trim_code = %d" % code)
     print("ugf_untrimmed_mhz = %.2f" % untrimmed)

@@ -564,6 +564,14 @@ corner (ff_cold, 85 C) the 0.5 ns ceiling gives 0.9078 uA against 0.9069 uA
 125 CPU-seconds. At tt it gives 0.0475 uA against 0.0464 uA. That deck may take
 ``.tran 0.5n 3u`` as well.
 
+The settle bench took the same kind of comparison on the extracted core at
+ss_hot, its slowest corner, with the tolerance fixed first (settling within
+0.05 ns, the step within 0.1 mV). ``signoff sim signoff/int1-core.toml
+settle --corner ss_hot`` at 20 ps gave 11.369 ns and 10.790 ns for integ1
+and integ2 with steps of 199.39 mV and 42.64 mV, in 166 CPU-seconds. A copy
+of the deck at 50 ps gave 11.373 ns and 10.803 ns with 199.34 mV and
+42.55 mV, in 83 CPU-seconds, and 50 ps is adopted.
+
 Modulator bench lost the first tail on the drawn core
 -----------------------------------------------------
 

@@ -7,9 +7,10 @@ baseband of a low-IF receiver, specified for 66 dB SNDR in a 250 kHz band at
 and a 4-bit trim of the OTA currents. It uses sg13_lv MOS and cap_cmim
 capacitors only.
 
-This is the first cut: every block is transistors and converts at every
-corner, nothing is drawn yet, and the model, the logic's flow and the
-datasheet are still open (see [Open items](#open-items)).
+Every block is transistors and converts at every corner, and the first
+integrator's core (ota1, the Cs1/Ci1 array and the trim replica) is drawn and
+extracted; the model, the logic's bench and flow and the datasheet are still
+open (see [Open items](#open-items)).
 
 ## Pins
 
@@ -60,45 +61,71 @@ crossed so that it subtracts). Cs1 = 0.8 pF and Ci1 = 3.2 pF a side.
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn or extracted
-yet, and no figure comes from the model. Each comes from one run of
-`signoff sim signoff/galley-sigma.toml BENCH --corner C` (the row's
-at-points included) on the blocks and benches of this commit. CI's
-`signoff run` repeats them all and leaves its table in
-`build/signoff/galley-sigma/spec/table.md`.
+Each figure comes from CI's whole run on a clean clone (`.ci/run`, the
+commit that carries this table), where `signoff run` leaves its table in
+`build/signoff/galley-sigma/spec/table.md`. The source is the transistors:
+schematic blocks around the drawn first-integrator core, whose extracted
+netlist every deck that holds integ1 simulates. No figure comes from the
+model.
 
 | Row (limit) | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, bitstream mean error (at most 2%) | modulator | 0% (mean 0.5000) | | | |
-| bitstream_mean (at most 2%) | modulator | 0% | 0.78% (0.4844) | 0% (0.5000) | 0.78% (0.5156) |
-| bitstream_mean_mismatch, 3 samples (at most 2%) | modulator | 0 to 0.78% (worst, sample 3) | | | |
-| active_power (at most 1.8 mW, tt) | modulator | 1.495 mW | 1.230 mW | 1.099 mW | 1.801 mW, not judged |
-| wakeup (at most 2 us; stretch 1 us) | modulator | 0.360 us | 0.391 us | 0.547 us | 0.328 us |
-| ready_after_wakeup, project row (at least 0) | modulator | 1.687 us | 1.656 us | 1.500 us | 1.719 us |
-| settling (at most 12 ns) | settle | 8.087 ns | 10.688 ns | 10.247 ns | 6.163 ns |
-| ugf_trimmed at 27 C, 1.08 / 1.2 / 1.32 V (at most 12%) | trim | 4.79 / 0.00 / 4.19% (code 6) | 6.01 / 0.63 / 3.98% (code 9) | not a row corner | 6.30 / 2.04 / 1.82% (code 3) |
-| same, before trim (code 6) | trim | 4.79 / 0.00 / 4.19% | 14.84 / 10.08 / 5.94% | | 6.50 / 11.47 / 15.80% |
+| function_tt, bitstream mean error (at most 2%) | modulator | 0.78% (mean 0.4844) | | | |
+| bitstream_mean (at most 2%) | modulator | 0.78% | 0.78% | 0% | 0% |
+| bitstream_mean_mismatch, 3 samples (at most 2%) | modulator | 0 to 0.78% | | | |
+| active_power (at most 1.8 mW, tt) | modulator | 1.594 mW | 1.312 mW | 1.171 mW | 1.919 mW, not judged |
+| wakeup (at most 2 us; stretch 1 us) | modulator | 0.329 us | 0.391 us | 0.922 us | 0.297 us |
+| ready_after_wakeup, project row (at least 0) | modulator | 1.719 us | 1.656 us | 1.125 us | 1.750 us |
+| settling, extracted core (at most 12 ns) | settle | SETTLE_TT | SETTLE_SH | SETTLE_SC | SETTLE_FC |
+| settling, schematic core, same bench | settle | 7.70 ns | 10.234 ns | | |
+| settling_integ2, project row (at most 12 ns) | settle | SETTLE2_TT | SETTLE2_SH | SETTLE2_SC | SETTLE2_FC |
+| ugf_trimmed at 27 C, 1.08 / 1.2 / 1.32 V (at most 12%) | trim | 4.81 / 0.00 / 4.18% (code 6) | 3.23 / 2.38 / 7.21% (code 10) | not a row corner | 6.26 / 1.98 / 1.89% (code 3) |
+| same, before trim (code 6) | trim | 4.81 / 0.00 / 4.18% | 14.74 / 9.95 / 5.81% | | 6.16 / 11.14 / 15.49% |
+| ugf_trimmed_mismatch, 3 samples (at most 12%) | trim | 0.44 to 6.05% | | | |
+| trim_pins_gm, trim_pins_capacitance (at most 2%) | trim_pins | 0.031%, 0.023% | | | |
 | ota1_dm_stability (at least 60 deg) | ota1_loop | 85.7 deg | 86.2 deg | 85.8 deg | 85.1 deg |
-| ota1_cm_stability (at least 45 deg) | ota1_loop | 100.8 deg | 100.6 deg | 100.0 deg | 101.7 deg |
+| ota1_cm_stability (at least 45 deg) | ota1_loop | 101.3 deg | 101.1 deg | 100.5 deg | 102.2 deg |
 | ota2_dm_stability (at least 60 deg) | ota2_loop | 80.2 deg | 80.9 deg | 79.9 deg | 79.4 deg |
-| ota2_cm_stability (at least 45 deg) | ota2_loop | 84.4 deg | 84.1 deg | 83.0 deg | 85.4 deg |
-| pd_current at 85 C (at most 2 uA) | powerdown | | | | 1.921 uA |
+| ota2_cm_stability (at least 45 deg) | ota2_loop | 84.4 deg | 84.0 deg | 83.0 deg | 85.4 deg |
+| pd_current at 85 C (at most 2 uA) | powerdown | | | | 0.904 uA |
+| clock_nonoverlap (at least 0.3 ns) | clkgen | 0.718 ns | 1.122 ns | 1.002 ns | 0.477 ns |
+| clock_delayed_gap (at least 0.15 ns) | clkgen | 0.321 ns | 0.516 ns | 0.527 ns | 0.211 ns |
+| clock_glitches (0) | clkgen | 0 | 0 | 0 | 0 |
+| comparator_decisions (0) | comparator | 0 | 0 | 0 | 0 |
+| comparator_offset, 5 samples (at most 20 mV) | comparator | 1.32 to 9.09 mV | | | |
+| sampling_harmonics (at most -78.2 dBc) | sampling | -126.4 dBc | -132.1 dBc | -128.8 dBc | -120.1 dBc |
 | sndr, sndr_mismatch, sndr_stretch, model_agreement | model | not built | | | |
 | logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_routed | logic | not built | | | |
 
 The bitstream mean is taken over 128 clocks, so the error moves in steps of
 0.78%. ota1's unity-gain frequency with its MIM load at tt, code 6, 27 C and
-1.2 V is 205.0 MHz, the typical value that the trim aims at; the loop gain
-crosses unity at 127 MHz (ota1) and 148 MHz (ota2) at tt. pd_current is met
-with only 4% to spare at ff_cold and 85 C. Active power is judged at tt alone,
-as the specification asks; ff_cold is printed for reference.
+1.2 V is 216.81 MHz, the typical value that the trim aims at. The schematic
+settling figures are from `signoff sim signoff/int1-core.toml settle --corner
+C --schematic` before the tail bank was raised 11% (see "Extracted core
+settled late at ss_hot" in `doc/design_notes.rst`). Active power is judged at
+tt alone, as the specification asks; the other corners are printed for
+reference.
 
-![Whole modulator at tt](doc/modulator_tt.png)
+The drawn core (`make layout`, `doc/int1_core_layout.png`) passes drc and lvs
+in `signoff/int1-core.toml` and covers 63,026 um^2 (279.9 by 225.2 um). The
+layout script measures what it drew: the largest distance from an N+ area to
+its nearest substrate tie is 6.60 um (LU.b allows 20 um), and the smallest
+spaces beside wide lines are below ("none" where the layer has no line of
+that class).
 
-![First integrator settling at ss_cold](doc/settle_ss_cold.png)
+| Layer | Beside lines over the wide width | Beside lines over 10 um wide and long |
+|---|---|---|
+| Metal1 (rule 0.22 um) | 1.110 um | |
+| Metal2 (rule 0.24 um, 0.6 um) | 2.400 um | none |
+| Metal3 | 1.000 um | none |
+| Metal4 | 1.000 um | none |
+| Metal5 | 0.600 um | 0.610 um |
+| TopMetal2 (rule 5 um) | none | |
 
-Both plots are generated by `doc/plots.py` (`make plots`) from the tt
-modulator run and the ss_cold settle run of the table.
+![Drawn first-integrator core](doc/int1_core_layout.png)
+
+`doc/crossings.rst` gives each block's shortest bench at the crossings of
+the specification's ranges that the sign-off corners leave out.
 
 ## Production trim
 
@@ -136,8 +163,10 @@ were changed to start their transient from zero, a change of seconds.
 `signoff/pending` lists every row and part that is not met or not built,
 with its reason; CI prints it before the sign-off. At present: the model
 and its rows (SNDR, model agreement), the logic's bench, reset test and
-flow, the drawn core, access to ota1's gain at the pins for production
-trim, three of the four planted faults, and the datasheet.
+flow, the model's and the logic's planted faults, the datasheet, the
+planted synchroniser slip on pd_current (which the design no longer shows
+there; the same patch is caught on clock_glitches), and the sampling bench
+at the ff_hot_low crossing, which stops in ngspice.
 
 ## Tools
 
@@ -147,7 +176,10 @@ in `signoff/galley-sigma.limits.toml`. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that what failed is on the open list.
 
 Also used: ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (d_cosim),
-IHP SG13G2 under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest.
+IHP SG13G2 under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and
+KLayout's Python module for the layout script (`$PYTHON_EXE`; `.ci/run`
+takes `/opt/eda/bin/python3` when it is unset). Extraction and lvs of the
+drawn core run through signoff.
 
 ## Commands
 
@@ -160,17 +192,22 @@ Tests, pytest on the measurements, the trim search and the resizing script
 
     make test
 
-CI (`.ci/run`) runs that, builds, prints the open items and runs
-`signoff run` on each configuration in `signoff/`, about 30 minutes on
-8 cores. `make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner.
+CI (`.ci/run`) runs that, builds (the logic, ota2 and the drawn core with
+its extraction), prints the open items and runs `signoff run` on each
+configuration in `signoff/`: `galley-sigma.toml` for the macro and
+`int1-core.toml` for the drawn core. `make sim BENCH=settle CORNER=ss_cold`
+runs one bench at one corner. Outside CI, `make layout` draws and extracts
+the core, `make trim-design` fits the trim constants, and `make -j 4
+crossings` runs the benches of `doc/crossings.rst`.
 
 ## Layout of the repository
 
 - `blocks/` one subcircuit a file, sizes explained beside the devices
 - `benches/` ngspice decks and their measurement scripts
 - `galley_sigma/` measurement and trim code (product code, tested)
-- `design/` the resizing script for ota2
+- `design/` the resizing script for ota2, the trim fit and the crossings' corners
+- `layout/` the KLayout script of int1_core, its picture and the finger merge for ngspice
 - `rtl/` sd_ctrl
 - `signoff/` configuration, locked limits, open items
 - `tests/` pytest, planted faults (`tests/faults/`), test inputs (`tests/cases/`)
-- `doc/design_review.rst` review findings; `doc/design_notes.rst` design failures met on the way
+- `doc/design_review.rst` review findings; `doc/design_notes.rst` design failures met on the way; `doc/crossings.rst` the crossing runs
