@@ -22,7 +22,7 @@ Fix
    capacitor.
 
 ota2 falls short of its predicted gm
------------------------------------
+------------------------------------
 
 Seen
    ``make ota2`` (``design/resize.py``) at tt: ota1 2.040 mS, ota2 predicted
@@ -954,4 +954,4 @@ Reliability
 
 The clock generator now sees far less gate on p1d and p1db than the 40/80 um
 transmission gates gave. The load estimates in ``benches/clkgen.sp`` still
-count the old gates.
+count the old gates, so its gaps on those phases err on the small side.

@@ -1,5 +1,3 @@
-"""Plots for the README from the waveforms of two bench runs."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -57,6 +55,6 @@ axes[1].axhline(1e-3, color="k", linestyle=":")
 axes[1].axvline(12, color="k", linestyle=":")
 axes[1].set_ylabel("error / step")
 axes[1].set_xlabel("time from the p2d edge, ns")
-figure.suptitle("First integrator settling at ss_cold, full-scale step")
+figure.suptitle("First integrator settling at ss_cold, extracted core, full-scale step")
 figure.tight_layout()
 figure.savefig(args.output / "settle_ss_cold.png", dpi=80)

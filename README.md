@@ -28,8 +28,9 @@ open (see [Open items](#open-items)).
 | DOUT | bitstream, changes at the start of phase 2 |
 | READY | high 66 clocks after PD falls, once wake-up is over |
 
-Every bench drives TEST low through 50 ohm and holds ATEST at 0.6 V through
-100 ohm, as a tester would, except the trim benches, which raise TEST.
+Every bench that reaches these pins drives TEST low through 50 ohm and holds
+ATEST at 0.6 V through 100 ohm, as a tester would; the trim benches raise
+TEST.
 
 ## Block diagram
 
@@ -61,9 +62,10 @@ crossed so that it subtracts). Cs1 = 0.8 pF and Ci1 = 3.2 pF a side.
 
 ## Results
 
-Each figure comes from CI's whole run on a clean clone (`.ci/run`, the
-commit that carries this table), where `signoff run` leaves its table in
-`build/signoff/galley-sigma/spec/table.md`. The source is the transistors:
+Each figure comes from CI's whole run (`.ci/run`) on a clean clone of
+commit fb24da0, where `signoff run` leaves its table in
+`build/signoff/galley-sigma/spec/table.md`; the commits after it change only
+documents. The source is the transistors:
 schematic blocks around the drawn first-integrator core, whose extracted
 netlist every deck that holds integ1 simulates. No figure comes from the
 model.
@@ -76,9 +78,9 @@ model.
 | active_power (at most 1.8 mW, tt) | modulator | 1.594 mW | 1.312 mW | 1.171 mW | 1.919 mW, not judged |
 | wakeup (at most 2 us; stretch 1 us) | modulator | 0.329 us | 0.391 us | 0.922 us | 0.297 us |
 | ready_after_wakeup, project row (at least 0) | modulator | 1.719 us | 1.656 us | 1.125 us | 1.750 us |
-| settling, extracted core (at most 12 ns) | settle | SETTLE_TT | SETTLE_SH | SETTLE_SC | SETTLE_FC |
-| settling, schematic core, same bench | settle | 7.70 ns | 10.234 ns | | |
-| settling_integ2, project row (at most 12 ns) | settle | SETTLE2_TT | SETTLE2_SH | SETTLE2_SC | SETTLE2_FC |
+| settling, extracted core (at most 12 ns) | settle | 8.682 ns | 11.373 ns | 10.730 ns | 6.656 ns |
+| settling, schematic core, same bench (not a row) | settle | 7.233 ns | 9.651 ns | 9.401 ns | 5.471 ns |
+| settling_integ2, project row (at most 12 ns) | settle | 7.319 ns | 10.803 ns | 10.975 ns | 5.507 ns |
 | ugf_trimmed at 27 C, 1.08 / 1.2 / 1.32 V (at most 12%) | trim | 4.81 / 0.00 / 4.18% (code 6) | 3.23 / 2.38 / 7.21% (code 10) | not a row corner | 6.26 / 1.98 / 1.89% (code 3) |
 | same, before trim (code 6) | trim | 4.81 / 0.00 / 4.18% | 14.74 / 9.95 / 5.81% | | 6.16 / 11.14 / 15.49% |
 | ugf_trimmed_mismatch, 3 samples (at most 12%) | trim | 0.44 to 6.05% | | | |
@@ -101,10 +103,10 @@ The bitstream mean is taken over 128 clocks, so the error moves in steps of
 0.78%. ota1's unity-gain frequency with its MIM load at tt, code 6, 27 C and
 1.2 V is 216.81 MHz, the typical value that the trim aims at. The schematic
 settling figures are from `signoff sim signoff/int1-core.toml settle --corner
-C --schematic` before the tail bank was raised 11% (see "Extracted core
-settled late at ss_hot" in `doc/design_notes.rst`). Active power is judged at
-tt alone, as the specification asks; the other corners are printed for
-reference.
+C --schematic` on the same commit; extraction adds 1.3 to 1.7 ns, mostly the
+wiring on ota1's outputs and summing nodes (see "Extracted core settled late
+at ss_hot" in `doc/design_notes.rst`). Active power is judged at tt alone,
+as the specification asks; the other corners are printed for reference.
 
 The drawn core (`make layout`, `doc/int1_core_layout.png`) passes drc and lvs
 in `signoff/int1-core.toml` and covers 63,026 um^2 (279.9 by 225.2 um). The
@@ -123,6 +125,14 @@ that class).
 | TopMetal2 (rule 5 um) | none | |
 
 ![Drawn first-integrator core](doc/int1_core_layout.png)
+
+![Whole modulator at tt](doc/modulator_tt.png)
+
+![First integrator settling at ss_cold, extracted core](doc/settle_ss_cold.png)
+
+Both plots are drawn by `doc/plots.py` (`make plots`, or with `--modulator`
+and `--settle` pointing at run folders) from CI's tt modulator run and its
+ss_cold settle run in `signoff/int1-core.toml`.
 
 `doc/crossings.rst` gives each block's shortest bench at the crossings of
 the specification's ranges that the sign-off corners leave out.
@@ -149,14 +159,15 @@ code; `trim_pins` takes the whole macro through the pin sequence once at tt.
 
 ## Simulation cost
 
-The modulator bench (R6 of the design review) simulates 8.75 us, 280 clocks,
-with gear integration and a 0.1 ns step ceiling. At tt it took 145,200 time
-points, about 520 steps a clock, and 886 s of ngspice analysis time; the
-other corners and the three mismatch samples took 804 to 904 s each. A whole
-`signoff run` makes seven such runs. A whole `.ci/run` on a clean clone with
-an empty HOME took 7,118 CPU-seconds (119 CPU-minutes, against a budget of
-150) and 21 minutes on 8 cores. That run was made just before the loop decks
-were changed to start their transient from zero, a change of seconds.
+The modulator bench (R6 and R24 of the design review) simulates 8.75 us,
+280 clocks, with gear integration and a 0.5 ns step ceiling, which gave the
+same bitstream clock by clock as 0.1 ns at tt, ss_cold and ff_cold. In CI it
+took 83,712 to 87,719 time points a corner, about 300 steps a clock. A whole
+`.ci/run` on a clean clone with an empty HOME took 8,028 CPU-seconds
+(134 CPU-minutes, user and system time under `/usr/bin/time`, against a
+budget of 150) and 21.6 minutes on 8 cores, on commit fb24da0. An earlier
+run, before the settle and loop benches took their coarser step ceilings
+and while four crossing runs shared the machine, counted 189 CPU-minutes.
 
 ## Open items
 
