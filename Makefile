@@ -2,7 +2,7 @@ CONFIG := signoff/galley-sigma.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build rtl ota2 trim-design modulator deps test signoff sim plots clean
+.PHONY: all build rtl ota2 trim-design modulator deps test signoff sim plots datasheet records logic flow clean
 
 all: build
 
@@ -44,6 +44,33 @@ test: deps
 
 signoff: build
 	signoff run $(CONFIG)
+
+# LOGIC BENCH AND FLOW OF SD_CTRL
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim -j 1 $(CONFIG) flow --corner tt
+
+# DATASHEET
+# Tables and plots from a whole sign-off run (make signoff, or CI's), named
+# by RUN_NAME in the tables.
+RUN_NAME ?= signoff run of $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py --name "$(RUN_NAME)"
+	$(PYTHON) doc/datasheet_plots.py
+
+# LONGER MODEL RECORDS
+# Outside CI: the sndr bench at every corner and 20 mismatch samples, then
+# SNDR against level from -80 to 0 dBFS at each corner and the samples'
+# spread, written to doc/records_table.rst. Failed runs stay in the logs.
+records: build
+	mkdir -p build/records
+	-signoff sim -j 4 $(CONFIG) sndr --samples 0 --out build/records/corners > build/records/corners.log 2>&1
+	-signoff sim -j 4 $(CONFIG) sndr --corner tt --samples 20 --out build/records/mismatch > build/records/mismatch.log 2>&1
+	$(PYTHON) doc/datasheet_plots.py --runs build/records/corners/spec --mismatch build/records/mismatch/spec \
+		--output build/records --table doc/records_table.rst
+	tail -n 4 build/records/corners.log build/records/mismatch.log
 
 # README PLOTS
 # From the runs of `make sim BENCH=modulator CORNER=tt` and

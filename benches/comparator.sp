@@ -124,8 +124,10 @@ repeat 13
   end
 end
 let offset_mv = abs($below + $above)/2/1m
+let offset_signed_mv = ($below + $above)/2/1m
 if $bracketed
   echo "offset_mv = $&offset_mv"
+  echo "offset_signed_mv = $&offset_signed_mv"
 else
   echo "offset beyond 80 mV, not printed"
 end

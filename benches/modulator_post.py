@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.environ.get("ROOT", str(Path(__file__).resolve().parent.parent)))
-from galley_sigma import measure  # noqa: E402
+import numpy as np  # noqa: E402
+
+from galley_sigma import measure, model  # noqa: E402
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -55,8 +57,39 @@ power = -wave["vdd"] * wave["vsupply#branch"]
 span = time[window]
 power_mw = 1e3 * ((power[window][1:] + power[window][:-1]) / 2 * (span[1:] - span[:-1])).sum() / (span[-1] - span[0])
 
+# MODEL AGREEMENT
+# x1 and x2 are read at the end of each p2 in the window, and DOUT there is
+# the decision that both DACs used in that phase. The model's integrators,
+# with the plan's coefficients and without noise, replay that bitstream from
+# the transistors' state at the clock before the window.
+reference = 0.4
+falls = measure.crossings(time, wave["xdut.p2"], 0.9 * vdd, rising=False)
+falls = falls[(falls > ready + 31 * period) & (falls < ready + 160 * period)]
+if falls.size < 129:
+    raise SystemExit("%d ends of p2 in the window, 129 needed" % falls.size)
+reading = np.linspace(-2.2e-9, -0.2e-9, 21)
+
+
+def held(signal):
+    return np.array([np.interp(fall + reading, time, signal).mean() for fall in falls])
+
+
+x1 = held(wave["xdut.x1p"] - wave["xdut.x1n"]) / reference
+x2 = held(wave["xdut.x2p"] - wave["xdut.x2n"]) / reference
+bits = held(wave["dout"])
+if np.any(np.abs(bits - vdd / 2) < 0.4 * vdd):
+    raise SystemExit("DOUT is between the rails at the end of a phase 2")
+d = np.where(bits > vdd / 2, 1.0, -1.0)[1:]
+replayed = model.replay(model.Parameters(), np.full(d.size, u), d, x1[0], x2[0])
+x1_peak = np.abs(x1[1:]).max()
+replay_peak = np.abs(replayed.x1).max()
+
 print("bitstream_mean = %.4f" % mean)
 print("mean_error_pct = %.3f" % error)
 print("wake_us = %.3f" % wake)
 print("ready_margin_us = %.3f" % margin)
 print("power_mw = %.3f" % power_mw)
+print("x1_peak = %.4f" % x1_peak)
+print("model_x1_peak = %.4f" % replay_peak)
+print("swing_error_pct = %.2f" % (100 * abs(replay_peak - x1_peak) / x1_peak))
+print("replay_x1_rms_error = %.4f" % np.sqrt(np.mean((replayed.x1 - x1[1:]) ** 2)))

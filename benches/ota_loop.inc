@@ -154,6 +154,26 @@ let pm_dm_deg = 180 + phase_dm
 let ugf_dm_mhz = ugf_dm/1e6
 print pm_dm_deg ugf_dm_mhz
 
+* GAIN AND NOISE IN THE INTEGRATING PHASE
+* The noise is referred to the probe in series with the P gate, so the input
+* spectrum is the OTA's own. The gain at 1 MHz corrects the closed loop's
+* noise gain for the OTA's finite gain.
+setplot $voltage_plot
+meas ac gain_1mhz find ota_gain at=1e6
+print gain_1mhz
+alterparam brk=1
+reset
+ac lin 1 1k 1k
+let gain_db = db(mag((v(outp) - v(outn))/(v(gatep) - v(gaten))))
+print gain_db
+noise v(outp,outn) vprbp dec 10 100 10g
+let noise_out_uv = onoise_total*1e6
+print noise_out_uv
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata ota_noise.dat inoise_spectrum onoise_spectrum
+
 * COMMON-MODE LOOP, CMFB NODE DRIVEN THEN OUTPUTS DRIVEN
 * The CMFB node cannot be split from outside the OTA, so the loop gain is the product of two runs.
 * The forward run loads each output with its whole sense capacitor, so it reads slightly low.
