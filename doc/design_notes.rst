@@ -955,3 +955,77 @@ Reliability
 The clock generator now sees far less gate on p1d and p1db than the 40/80 um
 transmission gates gave. The load estimates in ``benches/clkgen.sp`` still
 count the old gates, so its gaps on those phases err on the small side.
+
+Open-loop charge transfer ran away under mismatch
+-------------------------------------------------
+
+Seen
+   The first sndr bench drove both integrators open loop with decisions that
+   an ideal loop had chosen ahead of time. At tt it fitted the coefficients,
+   but at mismatch sample 1 x2 drifted to -2 full scales and the fit left
+   2816 uV rms of the second stage unexplained (``signoff sim
+   signoff/galley-sigma.toml sndr --corner tt --samples 5``).
+
+Cause
+   A sample's OTA offsets add a charge every clock, which an open loop
+   integrates twice.
+
+Fix
+   The comparator closes the loop through the record, and the bench reads
+   each decision from q at the end of phase 2. Only the last two clocks are
+   forced, to set up the settling test. In a closed loop the decisions follow
+   x2, so g is fitted less tightly (a standard error of about 3e-4, printed
+   as transfer_g_sigma).
+
+Charge transfer read its decisions too early
+--------------------------------------------
+
+Seen
+   The fit left 40 to 240 uV rms unexplained, and the input path's fitted
+   curvature made in-band harmonics of -71 to -75 dBc in the model at
+   ss_hot and ff_cold, where the sampling bench finds the input network
+   below -120 dBc.
+
+Cause
+   The bench moved q and the input 0.5 ns after the CLK edge, as the settle
+   bench does. p2 falls 0.46 ns (tt) to 0.66 ns (ss_cold) after the edge and
+   p2d 0.94 to 1.25 ns after it, so at ss_cold the DAC switched before the
+   top plate had opened. The record also left a memory of about 1e-4 of
+   full scale in the previous decision, which the plan's equations lack.
+
+Fix
+   Input and decisions change 2 ns after the CLK edge, and the fit takes a
+   term in the previous decision, which the model leaves out because it is a
+   linear filter on the bitstream. The residuals fell to 9 to 60 uV rms and
+   the model's harmonics to -78 dBc or below.
+
+Settling test started near full scale
+-------------------------------------
+
+Seen
+   At ff_cold the tested phase 2 ended at x1 = 0.404 V, beyond the 0.4 V
+   swing, and crept so slowly that the bench read 14.8 ns against 8.4 ns
+   from its own fitted slew rate and time constant.
+
+Cause
+   The record left x1 at about +0.5 of full scale, and the tested step of
+   0.475 came on top of it.
+
+Fix
+   A forced clock (input 0, d = +1) takes x1 down by a quarter of full scale
+   before the tested clock. The tested step now ends between about 0 and
+   0.55 of full scale, and the model's settling law reproduces the
+   transistors' settling time within 0.2 ns at tt, ss_hot and ss_cold.
+
+First OTA's DC gain is 42 dB
+----------------------------
+
+Seen
+   The loop deck gives ota1 a DC gain of 42.0 dB at tt (40.5 dB at ss_hot)
+   and ota2 46.0 dB, where the plan names no gain.
+
+Effect
+   Each clock leaves a1/A, about 2e-3, of x1 behind. The model carries it as
+   the integrator's pole and the charge transfer carries the gain error in
+   a1 (0.2466 against 0.25). With both, the model's SNDR at -6 dBFS stays
+   above the row at every corner, so the OTAs were not changed.
