@@ -69,7 +69,7 @@ records: build
 	-signoff sim -j 4 $(CONFIG) sndr --samples 0 --out build/records/corners > build/records/corners.log 2>&1
 	-signoff sim -j 4 $(CONFIG) sndr --corner tt --samples 20 --out build/records/mismatch > build/records/mismatch.log 2>&1
 	$(PYTHON) doc/datasheet_plots.py --runs build/records/corners/spec --mismatch build/records/mismatch/spec \
-		--output build/records --table doc/records_table.rst
+		--output build/records --table doc/records_table.rst --no-trim
 	tail -n 4 build/records/corners.log build/records/mismatch.log
 
 # README PLOTS

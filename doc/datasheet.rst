@@ -115,12 +115,13 @@ scatters by about 0.45 dB rms with the input's phase).
 .. figure:: spectrum_worst.png
 
    Output spectrum of the model at -6 dBFS at the worst corner, one record,
-   from the parameters of the run named in the results table.
+   from the parameters of the run named in the results table, drawn by
+   ``doc/datasheet_plots.py``.
 
 .. figure:: sndr_level.png
 
    SNDR against input level, model, from the same run's parameters at each
-   corner. The plan's loop table stops at -1 dBFS.
+   corner, drawn by ``doc/datasheet_plots.py``. The plan's loop table stops at -1 dBFS.
 
 .. include:: records_table.rst
 
@@ -165,7 +166,7 @@ ota1's own unity-gain frequency at the chosen code and at each supply.
 
    ota1's unity-gain frequency against its typical value, at code 6 and
    after the trim at ATEST, from the trim runs of the run named in the
-   results table.
+   results table, drawn by ``doc/datasheet_plots.py``.
 
 Limits of this datasheet
 ------------------------
