@@ -1,5 +1,6 @@
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -55,7 +56,11 @@ def cell(records, corner):
         return ""
     if len(found) == 1 and found[0]["where"] == corner:
         return number(found[0]["value"])
-    return " / ".join("%s (%s)" % (number(r["value"]), " ".join(r["where"].split()[1:])) for r in found)
+    def condition(where):
+        words = {"temp": "%s C", "vdd": "%s V"}
+        return ", ".join(words[key] % value for key, value in re.findall(r"(temp|vdd)=(\S+)", where))
+
+    return " / ".join("%s (%s)" % (number(r["value"]), condition(r["where"])) for r in found)
 
 
 table = []  # row name, limit, four corners, samples, source

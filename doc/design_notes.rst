@@ -996,8 +996,9 @@ Cause
 Fix
    Input and decisions change 2 ns after the CLK edge, and the fit takes a
    term in the previous decision, which the model leaves out because it is a
-   linear filter on the bitstream. The residuals fell to 9 to 60 uV rms and
-   the model's harmonics to -78 dBc or below.
+   linear filter on the bitstream. In CI on 7eb98f5 the residuals were 8 to
+   34 uV rms, and the model's in-band harmonics -78.0 to -80.9 dBc at the
+   corners and -73.7 to -82.4 dBc on the five mismatch samples.
 
 Settling test started near full scale
 -------------------------------------
@@ -1014,8 +1015,11 @@ Cause
 Fix
    A forced clock (input 0, d = +1) takes x1 down by a quarter of full scale
    before the tested clock. The tested step now ends between about 0 and
-   0.55 of full scale, and the model's settling law reproduces the
-   transistors' settling time within 0.2 ns at tt, ss_hot and ss_cold.
+   0.55 of full scale. In CI on 7eb98f5 the model's settling law, with the
+   slew rate and time constant fitted on the tested step, gave the
+   transistors' settling time within 0.15 ns at tt, ss_hot and ss_cold,
+   0.6 ns short at ff_cold, and 10.3 ns against 14.3 ns on mismatch sample
+   1, whose tested step still crept at the end of the phase.
 
 First OTA's DC gain is 42 dB
 ----------------------------
@@ -1029,3 +1033,35 @@ Effect
    the integrator's pole and the charge transfer carries the gain error in
    a1 (0.2466 against 0.25). With both, the model's SNDR at -6 dBFS stays
    above the row at every corner, so the OTAs were not changed.
+
+CI over its CPU budget
+----------------------
+
+Seen
+   ``.ci/run`` on a clean clone of 7eb98f5 with an empty HOME counted 9,537
+   CPU-seconds (159 CPU-minutes) against the plan's 150, in 26.2 minutes on
+   8 cores. The previous whole run, on fb24da0, counted 134.
+
+Cause
+   The sndr bench runs at four corners and on five mismatch samples, at
+   about 83 CPU-seconds a run (charge transfer 61 s, comparator offset
+   search 15 s, the two loop decks 9 s), and its planted resonator fault
+   reruns it at the four corners, which adds about 18 CPU-minutes. The
+   unchanged modulator deck also took 697 to 741 s a run against 623 to
+   645 s on fb24da0, with more jobs on the machine at once.
+
+Attempts
+   1. The sndr bench's copy of the comparator's offset search takes 8
+      steps of 20 ps trials instead of 13 steps of 10 ps (0.6 mV against
+      x2's 0.14 V swing). This was in the counted run.
+   2. A 2 ns step ceiling for the sampling bench stopped with "timestep too
+      small" during the supply ramp at ff_cold (26 ns), so the bench keeps
+      1 ns.
+   3. A 2 ns step ceiling for the charge transfer at tt, run alone, took
+      50.6 s against 44.8 s for the 1 ns deck run alone, and moved the fitted
+      curvature (k3 from 2e-7 to -1.5e-3) and g by 8%, so the transfer keeps
+      1 ns.
+
+   The same 1 ns transfer deck took 61 s inside CI and 44.8 s alone, so
+   eight jobs at once cost about a third more CPU time a job on this
+   machine. The budget stays open in ``signoff/pending``.
