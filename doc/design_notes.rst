@@ -1019,7 +1019,8 @@ Fix
    slew rate and time constant fitted on the tested step, gave the
    transistors' settling time within 0.15 ns at tt, ss_hot and ss_cold,
    0.6 ns short at ff_cold, and 10.3 ns against 14.3 ns on mismatch sample
-   1, whose tested step still crept at the end of the phase.
+   1, whose tested step has a slow tail (0.2 mV over the last 6 ns of the
+   phase) that a law of one time constant leaves out.
 
 First OTA's DC gain is 42 dB
 ----------------------------
