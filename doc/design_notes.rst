@@ -1041,7 +1041,9 @@ CI over its CPU budget
 Seen
    ``.ci/run`` on a clean clone of 7eb98f5 with an empty HOME counted 9,537
    CPU-seconds (159 CPU-minutes) against the plan's 150, in 26.2 minutes on
-   8 cores. The previous whole run, on fb24da0, counted 134.
+   8 cores, and the same run on 52516f1, with the same figures, counted
+   9,864 CPU-seconds (164 CPU-minutes) in 27.6 minutes. The previous whole
+   run, on fb24da0, counted 134.
 
 Cause
    The sndr bench runs at four corners and on five mismatch samples, at
