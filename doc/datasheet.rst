@@ -109,8 +109,9 @@ kT/C, OTA noise and comparator offset that the sndr bench measures:
 
 The SNDR figure is the power mean of eight records of 2^16 samples at
 -6 dBFS, input in bin 31 (15.1 kHz), Hann window, signal bins 29 to 33 and
-noise bins 3 to 512. The ideal loop gives 73.3 dB this way (one record
-scatters by about 0.45 dB rms with the input's phase).
+noise bins 3 to 512. The model of the ideal loop, with the plan's
+coefficients and no errors, gives 73.25 dB this way, and one record
+scatters by about 0.45 dB rms with the input's phase (``tests/test_model.py``).
 
 .. figure:: spectrum_worst.png
 
@@ -178,6 +179,7 @@ Limits of this datasheet
   to break the loop. Its charge transfer, settling and capacitors come from
   the extracted core.
 - In the closed-loop charge transfer the decisions follow x2, so g is fitted
-  to about 15% (one standard error, printed as transfer_g_sigma). The plan's
+  to 5 to 18% at the corners (one standard error, printed as
+  transfer_g_sigma). The plan's
   SQNR stays at 72.4 dB or more for g from 1.2e-3 to 3.2e-3.
 - The open items are in ``signoff/pending``.

@@ -974,17 +974,18 @@ Fix
    The comparator closes the loop through the record, and the bench reads
    each decision from q at the end of phase 2. Only the last two clocks are
    forced, to set up the settling test. In a closed loop the decisions follow
-   x2, so g is fitted less tightly (a standard error of about 3e-4, printed
-   as transfer_g_sigma).
+   x2, so g is fitted less tightly (standard errors of 1.2e-4 to 4.1e-4 at
+   the corners in CI on 52516f1, printed as transfer_g_sigma).
 
 Charge transfer read its decisions too early
 --------------------------------------------
 
 Seen
-   The fit left 40 to 240 uV rms unexplained, and the input path's fitted
-   curvature made in-band harmonics of -71 to -75 dBc in the model at
-   ss_hot and ff_cold, where the sampling bench finds the input network
-   below -120 dBc.
+   In the open-loop version (``signoff sim signoff/galley-sigma.toml sndr
+   --samples 0``) the fit left 40 to 240 uV rms unexplained, and the input
+   path's fitted curvature made in-band harmonics of -71 to -75 dBc in the
+   model at ss_hot and ff_cold, where the sampling bench finds the input
+   network below -120 dBc.
 
 Cause
    The bench moved q and the input 0.5 ns after the CLK edge, as the settle
@@ -1004,8 +1005,8 @@ Settling test started near full scale
 -------------------------------------
 
 Seen
-   At ff_cold the tested phase 2 ended at x1 = 0.404 V, beyond the 0.4 V
-   swing, and crept so slowly that the bench read 14.8 ns against 8.4 ns
+   In the same runs, at ff_cold the tested phase 2 ended at x1 = 0.404 V,
+   beyond the 0.4 V swing, and crept so slowly that the bench read 14.8 ns against 8.4 ns
    from its own fitted slew rate and time constant.
 
 Cause
@@ -1026,8 +1027,9 @@ First OTA's DC gain is 42 dB
 ----------------------------
 
 Seen
-   The loop deck gives ota1 a DC gain of 42.0 dB at tt (40.5 dB at ss_hot)
-   and ota2 46.0 dB, where the plan names no gain.
+   In CI on 52516f1 the sndr bench's loop decks gave ota1 a DC gain of
+   42.0 dB at tt (40.5 dB at ss_hot) and ota2 46.0 dB, where the plan names
+   no gain.
 
 Effect
    Each clock leaves a1/A, about 2e-3, of x1 behind. The model carries it as
