@@ -65,12 +65,12 @@ Xload_ready ready_load ready vdd 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The first tail is xota.xtail in the schematic and XM3 in the drawn core's
-* extraction. The extraction numbers devices in drawing order, so the post
-* stops when XM3 is no longer the tail. Both names are saved, and the missing
-* one is left empty and removed before the write.
+* The first tail is xota.xtail in the schematic and XM_vbp_tail_vdd_xota_tail in
+* the drawn core's extraction, where layout/merge_fingers.py names each device
+* after its nets. Both names are saved, and the missing one is left empty and
+* removed before the write.
 save clk pd dout ready vdd xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.p2 i(vsupply)
-+ @n.xdut.xinteg1.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xinteg1.xcore.xm3.nsg13_lv_pmos[ids]
++ @n.xdut.xinteg1.xcore.xota.xtail.nsg13_lv_pmos[ids] @n.xdut.xinteg1.xcore.xm_vbp_tail_vdd_xota_tail.nsg13_lv_pmos[ids]
 + @n.xdut.xinteg2.xota.xtail.nsg13_lv_pmos[ids]
 run
 rusage time

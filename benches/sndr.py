@@ -1,5 +1,4 @@
 import dataclasses
-import importlib.util
 import json
 import math
 import os
@@ -10,12 +9,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from galley_sigma import measure, model  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches/trim.py")
-decks = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(decks)
+from simulation import ngspice, read_table, subcircuit  # noqa: E402
 
 PERIOD = 31.25e-9
 REFERENCE = 0.4  # VREFP - VREFN, full scale of the loop's units
@@ -98,22 +94,6 @@ def transfer_deck(header, netlist, u, forced):
              'echo "transfer_points = $&points"',
              ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def read_table(path, columns):
-    # Breakpoints repeat time points to wrdata's digits, so the last of each
-    # repeated time is kept.
-    with open(path) as handle:
-        names = handle.readline().split()
-    if not names or not set(columns) <= set(names):
-        raise SystemExit("%s: columns %s, %s needed" % (path, " ".join(names), " ".join(columns)))
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    if table.shape[1] != len(names) or table.shape[0] < 3 or not np.isfinite(table).all():
-        raise SystemExit("%s: unreadable table" % path)
-    keep = np.append(np.diff(table[:, 0]) > 0, True)
-    if np.any(np.diff(table[keep, 0]) <= 0):
-        raise SystemExit("%s: %s runs backwards" % (path, names[0]))
-    return {name: table[keep, names.index(name)] for name in names}
 
 
 # COEFFICIENTS
@@ -202,7 +182,7 @@ def tested_step(time, x, edge, end):
 # extraction keeps each MIM unit as a device.
 
 def units(text, subckt, pairs):
-    body = decks.subcircuit(text, subckt)
+    body = subcircuit(text, subckt)
     counted = {}
     for line in body.splitlines():
         fields = line.split()
@@ -257,7 +237,7 @@ def run_blocks(folder, header, netlist):
         body = body.replace(harness, (ROOT / "benches/ota_loop.inc").read_text())
         body = body.replace("wrdata ota_noise.dat", "wrdata %s_noise.dat" % ota)
         names = ["gain_db", "gain_1mhz", "ugf_dm_mhz", "noise_out_uv", "vocm"]
-        values = decks.ngspice(folder, "%s_loop" % ota, "\n".join([title, header, ".include %s" % netlist, body]), names)
+        values = ngspice(folder, "%s_loop" % ota, "\n".join([title, header, ".include %s" % netlist, body]), names)
         figures[ota] = dict(zip(names, values))
         figures[ota]["noise"] = ota_noise(folder, "%s_noise.dat" % ota, figures[ota]["gain_1mhz"])
 
@@ -269,7 +249,7 @@ def run_blocks(folder, header, netlist):
         raise SystemExit("benches/comparator.sp no longer has the sections and steps this script cuts")
     # 0.6 mV against x2's 0.14 V is enough here, and a decision needs no 10 ps steps
     body = body.replace(cut[0], "").replace("repeat 13", "repeat 8").replace("tran 10p 52n", "tran 20p 52n")
-    figures["offset_v"] = 1e-3 * decks.ngspice(folder, "comparator_offset", "\n".join([title, header, ".include %s" % netlist, body]),
+    figures["offset_v"] = 1e-3 * ngspice(folder, "comparator_offset", "\n".join([title, header, ".include %s" % netlist, body]),
                                                ["offset_signed_mv"])[0]
 
     # capacitors
@@ -281,7 +261,7 @@ def run_blocks(folder, header, netlist):
     if set(counted) != {"cs1", "cg", "cs2", "cd2", "ci2"}:
         raise SystemExit("capacitor units found for %s only" % ", ".join(sorted(counted)))
     sizes = sorted({size for found in counted.values() for size in found})
-    measured = decks.ngspice(folder, "capacitance", capacitance_deck(header, sizes), ["c%d" % i for i in range(len(sizes))])
+    measured = ngspice(folder, "capacitance", capacitance_deck(header, sizes), ["c%d" % i for i in range(len(sizes))])
     unit = dict(zip(sizes, measured))
     figures["capacitance"] = {name: sum(unit[size] for size in found) for name, found in counted.items()}
     return figures
@@ -307,7 +287,7 @@ def main():
     pole1 = 1 - plan.a1 / gain1
     pole2 = 1 - (plan.a2 + plan.a2b2) / gain2
     u, forced = stimulus()
-    decks.ngspice(folder, "transfer", transfer_deck(header, netlist, u, forced), ["transfer_points"])
+    ngspice(folder, "transfer", transfer_deck(header, netlist, u, forced), ["transfer_points"])
     wave = read_table(folder / "transfer.dat", ["time", "x1", "x2", "p2", "p2d", "q"])
     time = wave["time"]
     falls = measure.crossings(time, wave["p2"], 0.9 * vdd, rising=False)

@@ -1,16 +1,13 @@
-import importlib.util
 import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from galley_sigma import trim  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches/trim.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+from simulation import ngspice  # noqa: E402
+from trim_decks import NOMINAL_CODE, Decks  # noqa: E402
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -32,11 +29,11 @@ body = re.sub(r"(?m)^\.include \$ROOT/\S+\n", "", body).replace("$PDK_ROOT", os.
 if "$ROOT" in body or "./sd_ctrl.vvp" not in parents:
     raise SystemExit("benches/trim_pins.sp or blocks/sd_ctrl.spice no longer has the form this script expects")
 names = ["i_normal", "i_swapped", "i_stopped", "i_running"]
-pins = dict(zip(names, bench.ngspice(folder, "pins", "\n".join([title, header, ".include %s" % netlist, parents, body]), names)))
+pins = dict(zip(names, ngspice(folder, "pins", "\n".join([title, header, ".include %s" % netlist, parents, body]), names)))
 
 # SEARCH DECK AT THE SAME CODE
-decks = bench.Decks(folder, header, netlist)
-search = dict(zip(names, decks.read_gm(bench.NOMINAL_CODE) + decks.read_capacitance()))
+decks = Decks(folder, header, netlist)
+search = dict(zip(names, decks.read_gm(NOMINAL_CODE) + decks.read_capacitance()))
 
 # READINGS AND AGREEMENT
 for name in names:

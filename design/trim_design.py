@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import math
 import os
 import sys
@@ -10,12 +9,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from galley_sigma import trim  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches/trim.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+import trim_decks as bench  # noqa: E402
 
 CELLS = ["ota1", "bias", "clkgen", "trim_replica"]
 MIM_CORNERS = ["cap_typ", "cap_wcs", "cap_bcs"]

@@ -900,8 +900,8 @@ Cause
    step through the same resistance came next (H3 -73 dBc).
 
 Fix
-   Each input switch is now a bootstrapped NMOS (``bootstrap_switch`` in
-   ``blocks/integ1.spice``). A 0.49 pF MIM capacitor is charged to VDD while
+   Each input switch is now a bootstrapped NMOS
+   (``blocks/bootstrap_switch.spice``). A 0.49 pF MIM capacitor is charged to VDD while
    p1d is low and is placed between the input and the gate of a 20/0.13 um
    NMOS while p1d is high, so the switch sees a nearly constant Vgs. It runs
    from p1d and p1db alone. The top-plate switch is unchanged.

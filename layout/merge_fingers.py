@@ -10,6 +10,9 @@ from pathlib import Path
 # share gate, bulk, length and both diffusion nets are parallel, so they become
 # one device with ng fingers and the summed width, areas and perimeters, each
 # kept on its own net. Capacitors pass unchanged.
+#
+# A merged device is named after its gate and diffusion nets (XM_vbp_tail_vdd_xota_tail),
+# so that a probe in a deck still finds it after the layout is drawn again.
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$", re.IGNORECASE)
 VALUE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -42,7 +45,15 @@ def merge(text):
         perimeter = {drain: number(values["pd"]), source: number(values["ps"])}
         groups[key].append((number(values["w"]), area, perimeter))
 
-    out = []
+    out, names = [], {}
+    for key in order:
+        model, gate, bulk, first, second, length, layout = key
+        name = "XM_%s_%s_%s" % (gate, first, second)
+        if sum(other[1:5] == key[1:5] for other in order) > 1:
+            name += "_l" + length.replace(".", "p")
+        if name in names.values():
+            raise ValueError("two merged devices would both be named %s" % name)
+        names[key] = name
     for line in lines:
         if not isinstance(line, tuple):
             out.append(line)
@@ -55,8 +66,8 @@ def merge(text):
         if first == second:
             area[first] = sum(sum(finger[1].values()) for finger in fingers) / 2
             perimeter[first] = sum(sum(finger[2].values()) for finger in fingers) / 2
-        out.append("XM%d %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu pre_layout=%s" % (
-            order.index(line), first, gate, second, bulk, model, width * 1e6, length, len(fingers),
+        out.append("%s %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp pd=%.6gu as=%.6gp ps=%.6gu pre_layout=%s" % (
+            names[line], first, gate, second, bulk, model, width * 1e6, length, len(fingers),
             area[first] * 1e12, perimeter[first] * 1e6, area[second] * 1e12, perimeter[second] * 1e6, layout))
     return "\n".join(out) + "\n", sum(len(group) for group in groups.values()), len(groups)
 
