@@ -29,7 +29,9 @@ trim-design: layout
 	$(PYTHON) design/trim_design.py
 
 # MAIN JOB: THE WHOLE MODULATOR AT ONE CORNER
-modulator: rtl
+# The deck holds the drawn core's extraction and its scripts import the model's
+# packages, so both come first on a fresh clone.
+modulator: build deps
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --samples 0
 
 sim: build

@@ -56,11 +56,15 @@ Xdut inp inn vrefp vrefn vcm iref clk pd test trim0 trim1 trim2 trim3 atest dout
 Xload_dout dout_load dout vdd 0 sg13g2_buf_1
 Xload_ready ready_load ready vdd 0 sg13g2_buf_1
 
-* The 0.5 ns step ceiling gives the bitstream of a 0.1 ns one, clock for clock,
-* in 0.75 to 0.8 of the CPU time. At 1 ns some bits move by one clock, and
-* without a ceiling the step collapses during the supply ramp.
+* TIME STEP
+* The 0.5 ns step ceiling gives the bitstream of a 0.1 ns one, clock for clock.
+* At 1 ns some bits move by one clock, and without a ceiling the step collapses
+* during the supply ramp. Most time points fall in the 2 ns after each clock
+* edge, where the default charge tolerance of 10 fC sets them on the clock and
+* comparator nodes. At 50 fC the run takes two thirds of the points and gives
+* the same bitstream (doc/design_notes.rst, "CI over its CPU budget").
 .tran 0.5n 8.75u
-.options method=gear
+.options method=gear chgtol=5e-14
 .control
 set num_threads=1
 set wr_singlescale

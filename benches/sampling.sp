@@ -4,10 +4,10 @@ galley-sigma input sampling network, harmonics of the sampled charge
 .include $ROOT/blocks/int1_core.spice
 
 * The supplies ramp up in the first 50 ns, as in the settle deck. The clock
-* starts at 60 ns and runs for 16 clocks of wake-up and then 384 sampled ones.
+* starts at 60 ns and runs for 16 clocks of wake-up and then 128 sampled ones.
 .param tclk=31.25n
-.param clocks=400
-.param fin={1/(384*tclk)}
+.param clocks=144
+.param fin={1/(128*tclk)}
 .param tstop={60n + clocks*tclk}
 
 * SUPPLY, REFERENCES, BIAS CURRENT
@@ -43,8 +43,12 @@ Vatest atest_src 0 pwl(0 0 50n 0.6)
 Ratest atest_src atest 100
 
 * INPUT
-* -6 dBFS, 0.2 V peak differential, in bin 1 of the 384 samples (83.3 kHz),
-* so that harmonics 2 and 3 fall in the 250 kHz band.
+* -6 dBFS, 0.2 V peak differential, in bin 1 of the 128 samples (250 kHz, the
+* band edge). Every in-band tone has its second and third harmonic below
+* this one's in a network whose distortion grows with the input's slope, as
+* the RC lag of the source and the switch does; the static part is the same
+* at any frequency. A tone whose own harmonics fall in band needs three times
+* the record.
 Vinp_cm inp_cm 0 pwl(0 0 50n 0.6)
 Vinp_sine inp_src inp_cm sin(0 0.1 {fin})
 Rinp inp_src inp 200

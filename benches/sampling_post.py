@@ -7,9 +7,9 @@ import numpy as np
 sys.path.insert(0, os.environ.get("ROOT", str(Path(__file__).resolve().parent.parent)))
 from galley_sigma import measure, spectrum  # noqa: E402
 
-COUNT = 384
+COUNT = 128
 SIGNAL_BIN = 1
-BAND_BIN = COUNT // 128
+HARMONIC_EDGE = 3  # bins of harmonics 2 and 3 of the band-edge tone
 PERIOD = 31.25e-9
 SWING = 0.4
 
@@ -30,5 +30,5 @@ x1_peak = np.abs(np.interp(edges, wave["time"], wave["x1"])).max()
 if x1_peak > SWING:
     raise SystemExit("x1 reaches %.3f V, beyond the %.1f V swing" % (x1_peak, SWING))
 
-print("sampling_harmonics_dbc = %.2f" % spectrum.harmonics_dbc(samples, SIGNAL_BIN, BAND_BIN))
+print("sampling_harmonics_dbc = %.2f" % spectrum.harmonics_dbc(samples, SIGNAL_BIN, HARMONIC_EDGE))
 print("sampling_x1_peak_mv = %.1f" % (1000 * x1_peak))

@@ -79,8 +79,13 @@ Cwx2n x2n 0 10f
 Ccmpp x2p 0 5f
 Ccmpn x2n 0 5f
 
-* A 50 ps ceiling gave settling within 0.02 ns and the step within 0.1 mV of 20 ps at ss_hot, in half the time.
-.tran 50p 1100n
+* TIME STEP
+* The 31 clocks of wake-up run under a 0.5 ns ceiling. From the last clock on,
+* Vgrid's corners put a time point every 50 ps, as a 50 ps ceiling did over the
+* whole run (settling within 0.02 ns and the step within 0.1 mV of 20 ps at ss_hot).
+Vgrid grid 0 pulse(0 1 {tlast} 50p 50p 50p 200p)
+Rgrid grid 0 1k
+.tran 50p 1100n 0 0.5n
 .options method=gear
 .control
 set num_threads=1

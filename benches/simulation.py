@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -42,3 +43,28 @@ def read_table(path, columns):
     if np.any(np.diff(table[keep, 0]) <= 0):
         raise SystemExit("%s: %s runs backwards" % (path, names[0]))
     return {name: table[keep, names.index(name)] for name in names}
+
+
+def macro_deck(folder, deck, header, netlist):
+    """A whole-macro deck as a command bench runs it: the corner's header and
+    cells, the deck's parents inlined, and the logic's compiled design linked
+    into the run folder, because ngspice lowers the case of a path in sim_args."""
+    folder = Path(folder)
+    root = Path(__file__).resolve().parent.parent
+    logic = folder / "sd_ctrl.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(root / "build/rtl/sd_ctrl.vvp")
+
+    # A file whose subcircuits the cells already hold is left out, as signoff
+    # leaves out a deck's own copy of a cell.
+    cells = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    title, body = Path(deck).read_text().split("\n", 1)
+    parents = []
+    for included in re.findall(r"(?m)^\.include \$ROOT/(\S+)$", body):
+        text = (root / included).read_text()
+        if not {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)} <= cells:
+            parents.append(text.replace('sim_args=["$ROOT/build/rtl/sd_ctrl.vvp"]', 'sim_args=["./sd_ctrl.vvp"]'))
+    body = re.sub(r"(?m)^\.include \$ROOT/\S+\n", "", body).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    if "$ROOT" in body or not any("./sd_ctrl.vvp" in text for text in parents):
+        raise SystemExit("%s or blocks/sd_ctrl.spice no longer has the form this script expects" % deck)
+    return "\n".join([title, header, ".include %s" % Path(netlist).resolve(), *parents, body])

@@ -1,12 +1,11 @@
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from galley_sigma import trim  # noqa: E402
-from simulation import ngspice  # noqa: E402
+from simulation import macro_deck, ngspice  # noqa: E402
 from trim_decks import NOMINAL_CODE, Decks  # noqa: E402
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -14,22 +13,9 @@ header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
 # WHOLE MACRO THROUGH ITS PINS
-title, body = (ROOT / "benches/trim_pins.sp").read_text().split("\n", 1)
-
-# ngspice lowers the case of a path in sim_args, so the logic is linked here.
-logic = folder / "sd_ctrl.vvp"
-logic.unlink(missing_ok=True)
-logic.symlink_to(ROOT / "build/rtl/sd_ctrl.vvp")
-parents = ""
-for line in body.splitlines():
-    included = re.match(r"\.include \$ROOT/(\S+)", line)
-    if included:
-        parents += (ROOT / included[1]).read_text().replace('sim_args=["$ROOT/build/rtl/sd_ctrl.vvp"]', 'sim_args=["./sd_ctrl.vvp"]')
-body = re.sub(r"(?m)^\.include \$ROOT/\S+\n", "", body).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-if "$ROOT" in body or "./sd_ctrl.vvp" not in parents:
-    raise SystemExit("benches/trim_pins.sp or blocks/sd_ctrl.spice no longer has the form this script expects")
 names = ["i_normal", "i_swapped", "i_stopped", "i_running"]
-pins = dict(zip(names, ngspice(folder, "pins", "\n".join([title, header, ".include %s" % netlist, parents, body]), names)))
+deck = macro_deck(folder, ROOT / "benches/trim_pins.sp", header, netlist)
+pins = dict(zip(names, ngspice(folder, "pins", deck, names)))
 
 # SEARCH DECK AT THE SAME CODE
 decks = Decks(folder, header, netlist)

@@ -5,7 +5,7 @@ The plan was reviewed before any block was designed. Each finding below was
 worked as a concrete case through the plan. The table keeps the case, its
 severity, the fix now in the design and the run that covers it. Where the run
 is not built yet, the row names the open item in ``signoff/pending`` that
-holds it.
+holds it. The older rows say what covers them now.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,8 @@ holds it.
      - serious
      - x1 is sampled at the end of each p2 and the model replays the
        transistors' own bitstream from their state at the window start.
-     - ``model_agreement``, pending until the model is built.
+     - ``model_agreement`` at every corner, from the modulator bench's replay
+       through ``galley_sigma/model.py``.
    * - R4
      - The SC CMFB node and the summing nodes have no DC path, so an AC or
        noise deck runs at a bias that leakage chose.
@@ -54,7 +55,8 @@ holds it.
      - serious
      - PD resets sd_ctrl asynchronously and is high while VDD ramps. The start
        clocks count from READY.
-     - ``modulator`` runs PD high through the ramp; ``logic_reset`` is pending.
+     - ``modulator`` runs PD high through the ramp; ``logic_reset`` (Icarus
+       reset test, no unknown output after reset).
    * - R6
      - The plan's CI took 240 CPU-minutes, 120 minutes on two cores.
      - serious
@@ -66,13 +68,13 @@ holds it.
      - Cg switched like Cs1 adds +g and drops the ideal SQNR to 65.8 dB.
      - minor
      - The x2 leads into Cg are crossed.
-     - ``sndr``, pending until the model exists. A straight Cg is the planted
-       fault that must move the model's figure.
+     - ``sndr``, whose charge transfer fits g with its sign; the planted fault
+       ``resonator_straight`` (a straight Cg) moves it below the row.
    * - R8
      - With a2 = 0.5, x2 reaches 0.44 to 0.51 V at -1 dBFS.
      - minor
      - a2 = 1/3, a2 b2 = 1/6, g = 2.1e-3.
-     - The model's printed peaks, pending.
+     - ``model_x1_peak`` and ``model_x2_peak``, printed by the sndr bench.
    * - R9
      - The scaling rule for current sources read K_W/K_L = K_I, which a test at
        K_mu = K_ox = 1 cannot tell from K_I/(K_mu K_ox).
@@ -89,7 +91,8 @@ holds it.
        model.
      - minor
      - Coefficients come from charge-transfer runs at the sample's seed.
-     - ``sndr_mismatch``, pending.
+     - ``sndr_mismatch`` on five samples, each fitted from its own charge
+       transfer.
    * - R12
      - For about 16 clocks after PD falls, each phase 2 moves the unregulated
        summing nodes by up to 0.15 V a side.
@@ -105,8 +108,10 @@ holds it.
      - A 2/4 um transmission gate at mid-rail is 19 to 25 kohm at ss_cold and
        1.08 V.
      - minor
-     - The input gates are 40/80 um, under 1.7 kohm at ss_cold.
-     - ``bitstream_mean`` and ``settling`` at ss_cold.
+     - The input switches are bootstrapped NMOS
+       (``blocks/bootstrap_switch.spice``), about 75 ohm at ss_cold.
+     - ``bitstream_mean`` and ``settling`` at ss_cold, and
+       ``sampling_harmonics`` at every corner.
 
 Second review
 -------------
@@ -129,12 +134,11 @@ cases. Each was checked by the shortest run that shows it.
        pins and DOUT hardly depends on gm. A tester could not choose a code;
        ``ugf_trimmed`` passes only because its bench probes ota1 directly.
      - serious
-     - Not built. The bias and the drawn core must bring a test mode that
-       shows gm at the pins, such as a matched replica of ota1's pair and
-       tail, and the trim procedure must use only the pins, with the replica
-       checked against ota1. This has to land before the pins and the drawn
-       core are frozen.
-     - ``trim_pin_access`` in ``signoff/pending``.
+     - The test mode of R18 to R21: TEST and ATEST, and trim_replica inside
+       int1_core, read by a procedure that uses only the pins.
+     - ``ugf_trimmed`` through the test mode at every row corner,
+       ``ugf_trimmed_mismatch``, ``trim_pins_gm`` and
+       ``trim_pins_capacitance``.
    * - R16
      - READY rose 48 clocks (1.5 us) after PD fell, while the ``wakeup`` row
        allows 2 us, so a part that wakes in 1.9 us raised READY 0.4 us early.
@@ -196,8 +200,8 @@ again against the specification. R15 is closed by R18, R20 and R21 together.
        cost a power-down cycle and another 66 clocks.
      - serious
      - TEST also holds the trim register open, loading TRIM on every clock.
-     - ``trim_pins`` loads the code under TEST; ``logic_bench`` (pending)
-       will check the rule in the RTL.
+     - ``trim_pins`` loads the code under TEST; ``logic_bench`` checks the
+       rule against the RTL bench's reference model.
    * - R21
      - With CLK running, integ1's input switches draw sampling charge through
        the input pins and the capacitance replica pulses ATEST, so a gm
