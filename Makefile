@@ -2,15 +2,20 @@ CONFIG := signoff/galley-sigma.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build rtl ota2 trim-design modulator deps test signoff sim plots datasheet records logic flow clean
+.PHONY: all build rtl gates ota2 trim-design modulator deps test signoff sim plots datasheet records logic flow clean
 
 all: build
 
-build: rtl ota2 layout
+build: rtl gates ota2 layout
 
 # LOGIC FOR CO-SIMULATION
 rtl:
 	$(MAKE) -C rtl
+
+# GATE-LEVEL LOGIC
+# sd_ctrl on the kit's cells, for the decks that count its supply current
+gates:
+	$(MAKE) -C rtl gates PYTHON=$(PYTHON)
 
 # SECOND OTA, TYPED OUT FROM THE FIRST
 # CI builds it under build/ and signoff holds the committed copy to it.
