@@ -9,6 +9,8 @@ rsupply vdd_src vdd 0.5
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclk clk_src clk 50
+* The CLK pin also drives the logic's clock gate (A of a nor2_1 and an and2_2).
+cclk_logic clk 0 6f
 
 * POWER-DOWN
 * PD falls while CLK is high, rises while it is low, then falls 0.6 ns before

@@ -4,7 +4,9 @@ galley-sigma held in power-down, supply current
 .include $ROOT/blocks/integ1.spice
 .include $ROOT/blocks/integ2.spice
 .include $ROOT/blocks/int1_core.spice
-.include $ROOT/blocks/sd_ctrl.spice
+* The logic as its gate-level netlist on the kit's cells (make gates), so
+* that its leakage and its clock gate are counted.
+.include $ROOT/build/rtl/sd_ctrl_gates.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk=31.25n
@@ -49,8 +51,8 @@ Xdut inp inn vrefp vrefn vcm iref clk pd test trim0 trim1 trim2 trim3 atest dout
 Xload_dout dout_load dout vdd 0 sg13g2_buf_1
 Xload_ready ready_load ready vdd 0 sg13g2_buf_1
 
-* The clock keeps running into the macro, so its input gate's switching counts
-* as part of the power-down current.
+* The clock keeps running into the macro, as a receiver's would, so what it
+* still switches in clkgen's input gate and the logic's clock gate is counted.
 * A 0.5 ns step ceiling read within 0.1% of 0.1 ns at ff_cold and 85 C in a third of the time.
 .tran 0.5n 3u
 .options method=gear
