@@ -5,7 +5,10 @@ read_spef $::env(STA_SPEF)
 
 # CONSTRAIN
 source $::env(STA_SDC)
-set_propagated_clock [all_clocks]
+# The pins' virtual clock has no network to propagate.
+foreach clock [all_clocks] {
+  if {![get_property $clock is_virtual]} { set_propagated_clock $clock }
+}
 # Set again after the SDC, so that the figures carry the 5% derate whatever
 # the SDC holds.
 set_timing_derate -early 0.95 -cell_delay
