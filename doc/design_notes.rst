@@ -620,6 +620,9 @@ synchroniser holds PD. What remains is leakage. The row is held at ff_cold
      - 0.905 uA
    * - Same, with XMNH in the synchroniser
      - 0.907 uA
+   * - Same, sd_ctrl as its gate-level netlist on the kit's cells, clocked
+       through ``logic_clock`` (see "Logic clocked in power-down")
+     - 1.348 uA
 
 Without the gate, CLK switched the input inverter, the clk0 buffer, the
 synchroniser's switches and one input of each phase gate in power-down,
@@ -779,6 +782,181 @@ Where the current goes
    ``enb``, takes the replica's mirror out: 0.908 uA to 0.814 uA with the core
    as schematic (``--schematic``). That is a change to the drawn core and is
    not made here.
+
+The logic's share
+   The tables above were taken with sd_ctrl in d_cosim, whose bridges draw no
+   supply current, so they hold only its six output buffers. The powerdown
+   deck now holds sd_ctrl as its gate-level netlist (``make gates``), and a
+   copy of that run's deck with a 0 V source in the supply of ``Xlogic``, of
+   ``Xlclk`` and of the output buffers inside sd_ctrl splits the 1.348 uA as
+   below. The rest of the macro reads 0.870 uA, the 0.905 uA above less the
+   buffers.
+
+   .. list-table:: Copy of ``signoff sim signoff/galley-sigma.toml powerdown --corner ff_cold --at temp=85`` with 0 V sources
+      :header-rows: 1
+
+      * - Part
+        - Current
+      * - sd_ctrl's 39 cells (14 sg13g2_dfrbpq_1 held in reset, 25 gates)
+        - 412 nA
+      * - sd_ctrl's six output buffers
+        - 35 nA
+      * - ``logic_clock`` (three nor2_1 and an and2_2, CLK at two inputs)
+        - 31 nA
+      * - the rest of the macro and the bench loads on DOUT and READY
+        - 870 nA
+      * - all
+        - 1.348 uA
+
+   The logic's cells are now the largest item, and all of their
+   current is leakage, since nothing behind the clock gate switches.
+
+Logic clocked in power-down
+---------------------------
+
+Seen
+   A copy of the deck of ``signoff sim signoff/galley-sigma.toml powerdown
+   --corner ff_cold --at temp=85``, with sd_ctrl as its gate-level netlist and
+   its clock taken straight from the CLK pin as before, read 9.196 uA against
+   the row's 2 uA. The deck with the d_cosim view had read 0.904 uA.
+
+Cause
+   CLK keeps running in power-down, as a receiver's clock would, and sd_ctrl
+   took it from the pin. Its 14 flip-flops switch their clock inverters and
+   master latches on every edge while PD holds them in reset. The d_cosim
+   bridges draw no supply current, so no deck had seen it.
+
+Fix
+   The logic's clock comes from ``logic_clock`` in ``blocks/galley_sigma.spice``,
+   four kit cells at the logic's clock input. ``enable`` is an SR latch of two
+   nor2_1. It is set by NOR(CLK, PD), so only while CLK and PD are both low,
+   and cleared by PD. An and2_2 passes CLK while ``enable`` is high. A PD that
+   falls while CLK is high therefore waits for the falling edge, and the
+   logic's first rising edge is the first whole high phase of CLK after PD
+   falls, as it was on the pin. READY still rises 66 clocks after PD falls and
+   DOUT still takes q on the falling edge, at the start of phase 2. In
+   power-down CLK reaches only one input of Xset and one of Xgate, whose
+   outputs are held, and the powerdown deck reads 1.348 uA.
+
+We did not take the clock from clkgen for three reasons.
+
+* A new clkgen port would change the instance line in the settle, sampling,
+  sndr and trim decks, which all hold clkgen alone.
+* clkgen's input gate reopens the moment PD falls. When PD falls while CLK
+  is high, its gated clock rises a few gates after the logic's reset lifts,
+  so the first synchroniser stage may or may not take that edge and READY
+  can come 65 clocks after PD. The phases start one falling edge later, so a
+  clock taken from p1 gives 67 clocks whenever PD falls while CLK is low.
+* The kit's clock-gating cell (sg13g2_lgcp_1) is marked dont_use, and its
+  latch's clock inverters switch with CLK in power-down.
+
+A deck of ``logic_clock`` alone (40 fF load, PD released with 100 ps edges
+at eight points around a rising CLK edge, one copy of the gate for each)
+gave the first edge below. It was run by hand at tt, ff_cold and ss_cold
+from the corners' model sections and is not a project bench. The latency
+is from the CLK pin to half supply at the gate's output.
+
+.. list-table:: First rising edge of the logic's clock after PD falls
+   :header-rows: 1
+
+   * - PD falls, from the rising CLK edge
+     - tt
+     - ff_cold
+     - ss_cold
+   * - 10 ns, 1 ns and 0.3 ns before
+     - that edge, 0.22 ns latency
+     - that edge, 0.17 ns
+     - that edge, 0.31 ns
+   * - 0.1 ns before (PD's edge overlaps CLK's)
+     - next edge
+     - that edge
+     - next edge
+   * - 0.1, 5, 15 and 15.7 ns after
+     - next edge
+     - next edge
+     - next edge
+
+Every first pulse was between 15.57 and 15.61 ns long, so no release cuts a
+high phase. Before PD fell the gate's output stayed below 0.5 mV. The RTL
+testbench already allows a release within 1 ns of an edge to be taken at
+that edge or the next.
+
+Checks with the gate in place:
+
+* ``signoff sim signoff/galley-sigma.toml clkgen`` (all four corners, CLK
+  loaded with 6 fF more for the gate's inputs): non-overlap 0.7183, 1.1223,
+  1.002 and 0.4771 ns, delayed gap 0.3208, 0.5161, 0.5267 and 0.2114 ns at
+  tt, ss_hot, ss_cold and ff_cold, no glitch. clkgen itself is unchanged.
+* ``signoff sim signoff/galley-sigma.toml modulator --corner tt --samples 0``:
+  wake-up 0.329 us, READY 1.719 us after it, active power 1.595 mW, the
+  same wake-up and READY as before the change.
+* ``signoff sim signoff/galley-sigma.toml modulator --corner ss_cold --samples 0``:
+  wake-up 0.923 us, READY 1.125 us after it (0.922 us and 1.125 us before).
+  At both corners wake-up and margin add up to 2.048 us, so READY rose on
+  the 66th rising edge after PD fell (65.5 clocks and the gate's latency).
+* ``signoff sim signoff/galley-sigma.toml trim_pins --corner tt``: gm
+  difference 0.031%, capacitance difference 0.02%, with TEST high and CLK
+  stopped low through the gate.
+* ``signoff sim signoff/galley-sigma.toml logic --corner tt``: no failure
+  and no unknown output (the RTL is unchanged).
+
+Timing of the logic
+   ``flow/constraint.sdc`` times the pins against a virtual clock at the CLK
+   pin (``clk_pin``), and the logic's clock port against it with a source
+   latency of 0.12 to 0.35 ns for the gate and its wire. The Liberty tables
+   put the and2_2 into 50 fF at 0.13 ns (fast) to 0.30 ns (slow). ``make
+   flow`` gives 0.3878 ns of slack at the slow corner and 0.1314 ns at the
+   fast one, both on the hold of a count register, with no routing
+   violation (0.3854 and 0.1307 ns before). The worst setup path is q into
+   DOUT's register, with 1.571 ns at fast and 1.607 ns at slow.
+
+Gate-level netlist
+   ``make gates`` maps ``rtl/sd_ctrl.sv`` with Yosys on the kit's typical
+   Liberty into 39 cells (959.8 um^2) and ``rtl/gates.py`` writes them as the
+   subcircuit ``sd_ctrl`` of ``build/rtl/sd_ctrl_gates.spice``, with the ports
+   of the d_cosim view and the same six output buffers. The constant input of
+   the first synchroniser stage comes from a tiehi cell, and DOUT's
+   falling-edge register is a dfrbpq_1 behind an inverter on the clock. The
+   flow's routed netlist would add its clock tree buffers, which this netlist
+   leaves out. The same mapped netlist, written as Verilog and run in Icarus
+   with the kit's Verilog models, passed both RTL testbenches (no failure in
+   6000 clocks, no unknown output), a check made by hand and not in a bench.
+
+Logic's active current
+----------------------
+
+The modulator deck keeps sd_ctrl in d_cosim to hold its run time (the
+gate-level netlist was not tried in it), so ``modulator.power_mw`` does not
+count the logic. ``benches/logic_power.py`` counts it. Its function ``logic_current``
+writes and runs a deck of the gate-level netlist and ``logic_clock`` alone on
+a supply of their own, with READY high, TEST low, trim code 6 and q changing
+2 ns after each rising CLK edge in a seeded random pattern. CLK comes from a
+50 ohm source through the and2_2 of ``logic_clock``, so the charging of the
+logic's clock input is counted. It takes the mean current over 32 clocks
+after READY, and fails unless READY rose on the 66th rising edge after PD
+and DOUT took q at every falling edge of the window. The deck simulates 102
+clocks and takes about 120 CPU-seconds. At tt the logic adds 0.014 mW to the
+1.595 mW that the modulator deck reads.
+
+``python3 benches/logic_power.py --corner tt`` runs it through ``signoff sim``
+on a configuration that it writes under ``build/logic_power``.
+
+.. list-table:: ``python3 benches/logic_power.py --corner CORNER``
+   :header-rows: 1
+
+   * - Corner
+     - Logic current
+     - Power
+   * - tt (1.2 V, 27 C)
+     - 11.444 uA
+     - 13.7 uW
+   * - ff_cold (1.32 V, -40 C)
+     - 13.165 uA
+     - 17.4 uW
+
+A 2 ns step ceiling read 11.3907 uA against 11.3934 uA at 0.1 ns at tt, on
+an earlier copy of the deck with a 64-clock window and no supply resistor.
+The 64-clock window read 11.39 uA and the 32-clock window 11.45 uA.
 
 Integrator common modes
 -----------------------
