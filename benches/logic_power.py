@@ -11,7 +11,7 @@ from simulation import ngspice, read_table, subcircuit  # noqa: E402
 
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parent.parent)
 GATES = ROOT / "build" / "rtl" / "sd_ctrl_gates.spice"
-MACRO = ROOT / "blocks" / "galley_sigma.spice"
+CLOCK_GATE = ROOT / "blocks" / "logic_clock.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PERIOD = 31.25e-9
@@ -47,13 +47,12 @@ def deck(header, vdd, pattern):
     rising = [release + (k + 0.5) * PERIOD + Q_DELAY for k in range(clocks)]
     q_source = pwl(rising, [0] + pattern, vdd)
     code = [(TRIM_CODE >> bit) & 1 for bit in range(4)]
-    macro = MACRO.read_text()
 
     return f"""sd_ctrl gate-level netlist alone, supply current with READY high
 {header}
 .include {KIT_CELLS}
 .include {GATES}
-{subcircuit(macro, "logic_clock")}
+{subcircuit(CLOCK_GATE.read_text(), "logic_clock")}
 
 * SUPPLIES
 * Vlogic feeds the logic and its clock gate alone. The stand-ins for the

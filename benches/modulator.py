@@ -7,6 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from galley_sigma import measure, model  # noqa: E402
+from logic_power import logic_current  # noqa: E402
 from simulation import macro_deck, ngspice  # noqa: E402
 
 PERIOD = 31.25e-9
@@ -85,13 +86,23 @@ def main():
     points = ngspice(folder, "modulator", deck, ["tran_points"])[0]
     figures = analyse(folder, vdd)
 
+    # The d_cosim logic draws nothing from VDD, so its own supply current comes
+    # from a run of its gate-level netlist and its clock gate. That run costs
+    # about two minutes, so it is made only where active_power is judged (tt,
+    # no mismatch). The clock gate and the six output buffers sit in both
+    # decks, so their share is counted twice, which errs on the high side.
+    judged = os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
+    logic_mw = 1e3 * vdd * logic_current(folder, header, vdd) if judged else None
+
     print("tran_points = %d" % points)
     print("bitstream_mean = %.4f" % figures["bitstream_mean"])
     print("mean_error_pct = %.3f" % figures["mean_error_pct"])
     print("wake_us = %.3f" % figures["wake_us"])
     print("ready_margin_us = %.3f" % figures["ready_margin_us"])
     print("macro_power_mw = %.3f" % figures["macro_power_mw"])
-    print("power_mw = %.3f" % figures["macro_power_mw"])
+    if logic_mw is not None:
+        print("logic_power_mw = %.4f" % logic_mw)
+        print("power_mw = %.3f" % (figures["macro_power_mw"] + logic_mw))
     print("x1_peak = %.4f" % figures["x1_peak"])
     print("model_x1_peak = %.4f" % figures["model_x1_peak"])
     print("swing_error_pct = %.2f" % figures["swing_error_pct"])

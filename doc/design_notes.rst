@@ -827,7 +827,7 @@ Cause
    bridges draw no supply current, so no deck had seen it.
 
 Fix
-   The logic's clock comes from ``logic_clock`` in ``blocks/galley_sigma.spice``,
+   The logic's clock comes from ``logic_clock`` (``blocks/logic_clock.spice``),
    four kit cells at the logic's clock input. ``enable`` is an SR latch of two
    nor2_1. It is set by NOR(CLK, PD), so only while CLK and PD are both low,
    and cleared by PD. An and2_2 passes CLK while ``enable`` is high. A PD that
@@ -926,8 +926,11 @@ Logic's active current
 ----------------------
 
 The modulator deck keeps sd_ctrl in d_cosim to hold its run time (the
-gate-level netlist was not tried in it), so ``modulator.power_mw`` does not
-count the logic. ``benches/logic_power.py`` counts it. Its function ``logic_current``
+gate-level netlist was not tried in it), so the deck itself does not count
+the logic. The modulator bench (``benches/modulator.py``) adds it at tt,
+where active_power is judged, from ``benches/logic_power.py``: its
+``modulator.power_mw`` is the deck's macro power (printed as
+``macro_power_mw``) plus ``logic_power_mw``. The function ``logic_current``
 writes and runs a deck of the gate-level netlist and ``logic_clock`` alone on
 a supply of their own, with READY high, TEST low, trim code 6 and q changing
 2 ns after each rising CLK edge in a seeded random pattern. CLK comes from a
