@@ -1251,3 +1251,117 @@ Attempts
    The same 1 ns transfer deck took 61 s inside CI and 44.8 s alone, so
    eight jobs at once cost about a third more CPU time a job on this
    machine. The budget stays open in ``signoff/pending``.
+
+Cheaper modulator, sampling and settling benches
+------------------------------------------------
+
+The modulator bench's seven runs (four corners, three mismatch samples) and
+the sampling bench's four took 70% of CI's CPU time on ba47f72. We changed
+what the three slow benches simulate without touching what they measure,
+and compared each row's figure, old against new, at every corner on the
+same circuit (the tree of 40c3e74, before the logic's clock gate). The old
+figures are from CI on a clean clone of 52516f1, whose circuits and decks
+are those of ba47f72; our own reruns of the old modulator deck at tt,
+ss_hot, ss_cold and ff_cold gave the same figures to the printed digit. The
+tolerances were fixed before the runs: the modulator's DOUT at every start
+of p2 from PD falling, x1 and x2 within 2 mV at every end of p2 before the
+first differing bit, and each row's figure unchanged; settling within
+0.02 ns and its step within 0.1 mV; the sampling row no lower than before
+(the new stimulus must not flatter the network).
+
+Modulator
+   We split the 0.5 ns run at tt into clocks and found 80% of its 86,539
+   time points in the 2 ns after each CLK edge (median step 16 ps there),
+   against the 0.5 ns ceiling elsewhere. Those points are set by the local
+   truncation error on small clock and comparator nodes, where ngspice's
+   default charge tolerance (chgtol, 10 fC) applies. On 3.2 us of the deck at
+   tt: trtol = 20 changed nothing, reltol = 2e-3 saved 21% of the CPU time,
+   chgtol = 1e-13 saved 44%. Over the whole deck at tt, chgtol = 1e-13 moved
+   x2 by up to 2.9 mV and changed 22 bits from clock 176; chgtol = 3e-14
+   (30% less CPU time) and 5e-14 kept every bit, with x2 within 0.51 mV and
+   0.08 mV. We adopted chgtol = 5e-14, which takes 53,400 to 57,400 points a
+   run against 83,700 to 87,700 (468 to 522 CPU-seconds against 749 to
+   851 s, on a machine with seven to nine runs at once).
+
+   ss_cold is the exception. There the first decision after PD falls is a
+   tie, since x2 starts at zero: x1 ends the first phase 2 at -167 mV with
+   the default tolerance and at +164 mV with chgtol = 5e-14. Every later bit
+   follows from it, and x1's common mode, which at ss_cold settles slowly
+   through the wake-up and moves by about 5 mV with the bits, crosses its
+   10 mV window three clocks later. chgtol = 3e-14 and reltol = 2e-3 gave the
+   same second trajectory, and the old deck with chgtol = 5e-14 as its only
+   change gave it too, so it is the tie and not the deck's new form. The
+   wake-up at ss_cold therefore carries about three clocks (0.1 us) of
+   uncertainty from a single decision, which no tolerance setting removes.
+
+Sampling
+   The record was 384 samples with the tone in bin 1 (83.3 kHz), so that
+   harmonics 2 and 3 fall in the band. It is now 128 samples with the tone
+   at the band edge (250 kHz), and the row sums harmonics 2 and 3. Every
+   in-band tone's second and third harmonic is at most this tone's in a
+   network whose distortion is static or grows with the input's slope, as
+   the RC lag of the source and the switch does; the figures below are all
+   higher than before, as that predicts. With 16 wake-up clocks the run is
+   144 clocks against 400 (160 to 166 CPU-seconds against about 420).
+
+Settling
+   The 50 ps ceiling ran through all 32 clocks. The 31 clocks of wake-up now
+   run under a 0.5 ns ceiling, and a pulse source puts a time point every
+   50 ps from the start of the tested clock, as the ceiling did (about two
+   thirds of the CPU time).
+
+.. list-table:: Old and new figures, same circuit
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - function_tt, bitstream_mean (%)
+     - 0.781, 0.781
+     - 0.781, 0.781
+     - 0, 0
+     - 0, 0
+   * - wakeup, wakeup_stretch (us)
+     - 0.329, 0.329
+     - 0.391, 0.391
+     - 0.922, 1.016
+     - 0.297, 0.297
+   * - ready_after_wakeup (us)
+     - 1.719, 1.719
+     - 1.656, 1.656
+     - 1.125, 1.031
+     - 1.75, 1.75
+   * - active_power, macro alone (mW)
+     - 1.594, 1.594
+     -
+     -
+     -
+   * - model_agreement (%)
+     - 0.26, 0.26
+     - 4.31, 4.30
+     - 2.34, 2.45
+     - 0.72, 0.72
+   * - settling (ns)
+     - 8.682, 8.683
+     - 11.373, 11.372
+     - SETTLE_SSC
+     - SETTLE_FFC
+   * - settling_integ2 (ns)
+     - 7.319, 7.320
+     - 10.803, 10.789
+     - SETTLE2_SSC
+     - SETTLE2_FFC
+   * - sampling_harmonics (dBc)
+     - -126.4, -124.8
+     - -132.1, -121.4
+     - -128.8, -122.2
+     - -120.1, -117.7
+
+bitstream_mean_mismatch read 0 to 0.781% over its three samples before and
+0.781, 0 and 0.781% after. The new modulator figures come from ``signoff
+sim signoff/galley-sigma.toml modulator`` at each corner and with
+``--corner tt --samples 3``, the sampling figures from ``signoff sim
+signoff/galley-sigma.toml sampling`` at each corner, the settling figures
+from ``signoff sim signoff/int1-core.toml settle`` at each corner.

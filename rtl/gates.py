@@ -30,7 +30,9 @@ def synthesise(design, folder):
         f"write_json {netlist}",
     ])
     log = folder / "sd_ctrl_gates.yosys.log"
-    done = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True)
+    # Yosys's abc can hang where TERM is unset and TMPDIR is long, as in CI.
+    environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    done = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True, env=environment)
     if done.returncode:
         sys.exit("yosys failed, see %s\n%s" % (log, done.stderr[-2000:]))
     return json.loads(netlist.read_text())["modules"]["sd_ctrl"]
