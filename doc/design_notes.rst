@@ -1279,7 +1279,8 @@ Modulator
    chgtol = 1e-13 saved 44%. Over the whole deck at tt, chgtol = 1e-13 moved
    x2 by up to 2.9 mV and changed 22 bits from clock 176; chgtol = 3e-14
    (30% less CPU time) and 5e-14 kept every bit, with x2 within 0.51 mV and
-   0.08 mV. We adopted chgtol = 5e-14, which takes 53,400 to 57,400 points a
+   0.08 mV. With 5e-14 the bitstream stayed the same at ss_hot and ff_cold
+   too, with x2 within 0.76 mV and 0.84 mV and x1 within 0.06 mV. We adopted chgtol = 5e-14, which takes 53,400 to 57,400 points a
    run against 83,700 to 87,700 (468 to 522 CPU-seconds against 749 to
    851 s, on a machine with seven to nine runs at once).
 
@@ -1308,7 +1309,8 @@ Settling
    The 50 ps ceiling ran through all 32 clocks. The 31 clocks of wake-up now
    run under a 0.5 ns ceiling, and a pulse source puts a time point every
    50 ps from the start of the tested clock, as the ceiling did (about two
-   thirds of the CPU time).
+   thirds of the CPU time). The step moved by 0.06 mV at tt and 0.03 mV at
+   ss_hot, the two corners where we had the old run's step at hand.
 
 .. list-table:: Old and new figures, same circuit
    :header-rows: 1
@@ -1346,13 +1348,13 @@ Settling
    * - settling (ns)
      - 8.682, 8.683
      - 11.373, 11.372
-     - SETTLE_SSC
-     - SETTLE_FFC
+     - 10.73, 10.732
+     - 6.656, 6.659
    * - settling_integ2 (ns)
      - 7.319, 7.320
      - 10.803, 10.789
-     - SETTLE2_SSC
-     - SETTLE2_FFC
+     - 10.97, 10.969
+     - 5.507, 5.516
    * - sampling_harmonics (dBc)
      - -126.4, -124.8
      - -132.1, -121.4
