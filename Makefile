@@ -82,15 +82,18 @@ clean:
 	rm -rf build
 
 # DRAWN FIRST INTEGRATOR
-# KLayout's Python draws int1_core from the kit's PCells. Signoff's analog check needs
-# ota1 and trim_replica in the same schematic file as the core.
+# KLayout's Python draws int1_core from the kit's PCells, with the sizes and nets
+# of the block files. Signoff's analog check needs every subcircuit that the core
+# uses in the same schematic file.
 PYTHON_EXE ?= python3
 KIT_KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_BLOCKS = blocks/ota1.spice blocks/trim_replica.spice blocks/bootstrap_switch.spice blocks/dac_logic.spice \
+	blocks/int1_core.spice
 
 .PHONY: layout
 layout: build/layout/int1_core_extracted.spice
 
-build/layout/int1_core.gds: layout/int1_core.py
+build/layout/int1_core.gds: layout/int1_core.py layout/drawing.py $(CORE_BLOCKS)
 	mkdir -p build/layout
 	$(KIT_KLAYOUT) $(PYTHON_EXE) layout/int1_core.py $@
 
@@ -99,7 +102,7 @@ build/layout/int1_core_extracted.spice: build/layout/int1_core.gds build/layout/
 	signoff extract -D extracted= signoff/int1-core.toml int1_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/int1_core.spice $@
 
-build/layout/int1_core_schematic.spice: blocks/ota1.spice blocks/trim_replica.spice blocks/int1_core.spice
+build/layout/int1_core_schematic.spice: $(CORE_BLOCKS)
 	mkdir -p build/layout
 	cat $^ > $@
 

@@ -88,12 +88,12 @@ Ctail2 vbp_tail2 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save p1 x1p x1n q inp inn xinteg1.csp xinteg1.csn xinteg1.topp xinteg1.topn
+save p1 x1p x1n q inp inn xinteg1.xcore.csp xinteg1.xcore.csn xinteg1.xcore.topp xinteg1.xcore.topn
 run
 rusage time
 let steps = length(time)
 echo "tran_points = $&steps"
-let sampled = (v(xinteg1.csp) - v(xinteg1.topp)) - (v(xinteg1.csn) - v(xinteg1.topn))
+let sampled = (v(xinteg1.xcore.csp) - v(xinteg1.xcore.topp)) - (v(xinteg1.xcore.csn) - v(xinteg1.xcore.topn))
 let x1 = v(x1p) - v(x1n)
 let input = v(inp) - v(inn)
 wrdata sampling.dat sampled p1 x1 q input

@@ -33,8 +33,4 @@ XPpass pass on vdd vdd sg13_lv_pmos w=2u l=0.13u  $ overrides XNhold, so XPtop i
 XNcascode gate vdd clear vss sg13_lv_nmos w=4u l=0.13u  $ gate down in about 0.15 ns, before p2 rises
 XNclear clear onb vss vss sg13_lv_nmos w=4u l=0.13u
 
-* WELL, PLATE AND WIRES
-Cwtop top vss 10f  $ n-well of XPcharge and XPtop
-Cwbottom bottom vss 15f  $ Metal5 plate, 2.2 fF a 0.1 pF
-Cwgate gate vss 5f
 .ends bootstrap_switch
