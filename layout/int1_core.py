@@ -65,7 +65,6 @@ REPLICA = ["tinvn", "tinvp", "enp1", "enp2", "enn1", "enn2", "einvn", "einvp", "
 # An item is a device, a part of one, or two devices interleaved ABBA with dummies.
 ROWS = [
     dict(name="sources",
-         centre=["replica.tail", ("abba", "replica.pair1", "replica.pair2", 1)],
          half=[("ota.tail", 0.5), "ota.src2"],
          left=["replica.turn", "replica.source"]),
     dict(name="sinks",
@@ -74,23 +73,26 @@ ROWS = [
          left=["replica." + name for name in REPLICA],
          right=["replica.dio1", "replica.sink1", "replica.dio2", "replica.sink2"]),
     dict(name="pair",
-         centre=[("abba", "ota.pair1", "ota.pair2", 2)],
-         half=["ota.casp2"]),
-    dict(name="switches", order="reversed",
-         half=["ntp2n", "ntp1n", "cgn", "ngs1n", "ngs2n", "pgs1n", "pgs2n", "prefn", "dac.pb1", "dac.pb2", "dac.pd",
-               "nrefn", "dac.nb1", "dac.nb2", "dac.nd"] + ["bootn." + name for name in BOOT]),
+         centre=[("abba", "ota.pair1", "ota.pair2", 2), ("abba", "replica.pair1", "replica.pair2", 1), "replica.tail"],
+         half=["ota.casp2", "dac.pb1", "dac.pb2", "dac.pd", "dac.nb1", "dac.nb2", "dac.nd"]),
+    dict(name="switches",
+         half=["ntp2n", "ntp1n", "cgn", "ngs1n", "ngs2n", "pgs1n", "pgs2n", "prefn", "nrefn"]
+         + ["bootn." + name for name in BOOT]),
 ]
 
 # Channel tracks: analog nets nearest the row, bias and supplies above them as a
 # shield, clocks and logic furthest. Side by side, p1b put 10 fF on the CMFB's
-# 50 fF plate and moved x1's common mode 70 mV. Under the array the order turns
-# over, so that the plate and summing nets meet the bus band first.
+# 50 fF plate and moved x1's common mode 70 mV. Analog risers stay short too, since
+# a riser beside another one of the same device over a channel's height couples
+# several fF.
 SWITCHING = {"p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "q", "qb", "test", "pd",
              "refp_p_b", "refn_p", "refp_n_b", "refn_n"}
 SWITCHING |= {net for device in DEVICES.values() if not isinstance(device, Mim) for net in device[5:8]
               if net.startswith(("xbootp_", "xbootn_", "xdac_")) or net in
               {f"xreplica_{name}" for name in ("testb", "en", "enb", "en_mid", "charge", "chargeb", "ch_mid",
                                                "empty", "em_mid")}}
+# The input and x2 are analog, but they keep the switching nets' distance from the plates.
+AGGRESSORS = {"inp", "inn", "x2p", "x2n"}
 QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "vbn_cm", "vbp_tail", "vbp_cas", "vbn_cas", "atest",
          "xreplica_gate"}
 POWER = ("vdd", "vss")
@@ -157,11 +159,19 @@ def group_key(entry):
     return ("mim",) if isinstance(device, Mim) else (device.kind, device.bulk if device.kind == "pmos" else "vss")
 
 
-def place(canvas, items, x):
-    """Items left to right from x in the canvas's local coordinates; returns the right edge, pins, height and MIMs."""
+def tall(entry):
+    device = entry[0]
+    return 2.8 + device.side if isinstance(device, Mim) else 2.06 + max(device.w / device.ng, 0.3)
+
+
+def place(canvas, items, x, height):
+    """Items left to right from x in the canvas's local coordinates, each group's top at height, so that short
+    devices beside a tall one keep short risers. Returns the right edge, pins and MIMs."""
     entries = [entry for item in items for entry in expand(item)]
-    pins, height, mims, previous = [], 0.0, [], None
+    pins, mims, previous = [], [], None
     for key, members in groupby(entries, key=group_key):
+        members = list(members)
+        base = height - max(map(tall, members))
         if previous:
             x += GROUP_GAPS.get((previous[0], key[0]), GAP)
         start = x
@@ -171,44 +181,47 @@ def place(canvas, items, x):
                 if device.name in ("cgp", "cgn"):
                     assert x <= CG_X - 0.6 - device.side / 2, "the resonator cap cannot reach its strap"
                     x = CG_X - 0.6 - device.side / 2
-                right, found = canvas.mim(device, x, 1.6)
+                right, found = canvas.mim(device, x, base + 1.6)
                 if device.name in ("cgp", "cgn"):
-                    right, found = cg_pins(canvas, device, x, right)
+                    right, found = cg_pins(canvas, device, x, right, base)
                 mims.append(tuple(sorted((canvas.x(x), canvas.x(right)))))
-                height = max(height, 2.8 + device.side)
             else:
                 x += 0.8 if device.ng == 1 else 0
-                right, found = (canvas.dummy if dummy else canvas.mos)(device, x, 1.6)
-                height = max(height, 2.06 + max(device.w / device.ng, 0.3))
+                right, found = (canvas.dummy if dummy else canvas.mos)(device, x, base + 1.6)
             pins += found
             x = right + GAP
         x -= GAP
         if key[0] != "mim":
-            pins.append(canvas.tie(key[0], start, x, 0.0, key[1]))
+            pins.append(canvas.tie(key[0], start, x, base, key[1]))
             if key[0] == "pmos":
-                canvas.cover(start, 0.0, x, height)
+                canvas.cover(start, base, x, height)
         previous = key
-    return x, [(canvas.x(px), py, net, start) for px, py, net, start in pins], height, mims
+    return x, [(canvas.x(px), py, net, start) for px, py, net, start in pins], mims
 
 
-def cg_pins(canvas, device, x, right):
+def cg_pins(canvas, device, x, right, base):
     """Cg's top plate goes straight up to its TopMetal2 bus; the bottom plate leaves by a Metal5 tab on the outer side,
     away from that strap and from the top-plate switches."""
-    y = 1.6 + 0.6 + device.side / 2
+    y, top_y = base + 2.2 + device.side / 2, base + 2.8 + device.side
     canvas.rect("Metal5", right - 0.1, y - SPINE / 2, right + TAB, y + SPINE / 2)
-    canvas.rect("Metal5", right + TAB - SPINE, y - SPINE / 2, right + TAB, 2.8 + device.side)
-    cg_straps.append((canvas.x(x + 0.6 + device.side / 2), device.top, 2.6))
-    return right + TAB, [(right + TAB - SPINE / 2, 2.8 + device.side, device.bottom, "Metal5")]
+    canvas.rect("Metal5", right + TAB - SPINE, y - SPINE / 2, right + TAB, top_y)
+    cg_straps.append((canvas.x(x + 0.6 + device.side / 2), device.top, base + 2.6))
+    return right + TAB, [(right + TAB - SPINE / 2, top_y, device.bottom, "Metal5")]
 
 
 def draw_row(spec):
     """One row in a cell of its own, drawn at y = 0 about the axis."""
     canvas = Canvas(ly, "row_" + spec["name"], cells)
-    scratch = Canvas(ly, "scratch", cells)
     centre = spec.get("centre", [])
-    width = place(scratch, centre, 0.0)[0] if centre else 0.0
-    ly.delete_cell(scratch.cell.cell_index())
-    right, pins, height, mims = place(canvas, centre, -width / 2) if centre else (0.0, [], 0.0, [])
+    sides = ((False, spec["half"] + spec.get("right", [])),
+             (True, [partner(name) if isinstance(name, str) else name for name in spec["half"]] + spec.get("left", [])))
+    height = max(tall(entry) for item in centre + sides[0][1] + sides[1][1] for entry in expand(item))
+    width = 0.0
+    if centre:
+        scratch = Canvas(ly, "scratch", cells)
+        width = place(scratch, centre, 0.0, height)[0]
+        ly.delete_cell(scratch.cell.cell_index())
+    _, pins, mims = place(canvas, centre, -width / 2, height) if centre else (0.0, [], [])
     first = expand(spec["half"][0])[0]
     if centre:
         last = expand(centre[-1])[-1]
@@ -216,12 +229,10 @@ def draw_row(spec):
     else:
         start = max(GROUP_GAPS.get((group_key(first)[0],) * 2, GAP), 1.0) / 2
     extent = [-width / 2, width / 2]
-    for flip, names in ((False, spec["half"] + spec.get("right", [])),
-                        (True, [partner(name) if isinstance(name, str) else (name[0], name[1])
-                                for name in spec["half"]] + spec.get("left", []))):
+    for flip, names in sides:
         canvas.flip = flip
-        edge, found, tall, caps = place(canvas, names, start)
-        pins, height, mims = pins + found, max(height, tall), mims + caps
+        edge, found, caps = place(canvas, names, start, height)
+        pins, mims = pins + found, mims + caps
         extent.append(canvas.x(edge))
     canvas.flip = False
     return dict(spec, cell=canvas.cell, pins=pins, height=height, mims=mims, left=min(extent), right=max(extent))
@@ -239,26 +250,36 @@ for index, row in enumerate(rows):
     for px, _, net, _ in row["pins"]:
         channel_nets[index].setdefault(net, []).append(px)
 
-mim_zones = [(x0, x1) for row in rows for x0, x1 in row["mims"]]
+mim_zones = [(x0, x1, index) for index, row in enumerate(rows) for x0, x1 in row["mims"]]
 reach_band = set(TM2_BUSES + M3_BUSES)
 wanted = {net for net in set().union(*channel_nets)
           if sum(net in nets for nets in channel_nets) > 1 or net in reach_band or net == "xreplica_plate"}
 
 
+def channel_range(net):
+    """The channels that a net's verticals pass, the bus band counting as one above the last."""
+    found = [index for index, nets in enumerate(channel_nets) if net in nets]
+    above = net in reach_band or net in ("xreplica_plate", "vss")
+    return (0 if net in POWER else min(found)), (len(rows) if above else max(found))
+
+
 def net_class(net):
-    return 2 if net in SWITCHING else 1 if net in QUIET else 0
+    return 2 if net in SWITCHING or net in AGGRESSORS else 1 if net in QUIET else 0
 
 
 def allowed(net, x, placed):
-    width = POWER_SPINE if net in POWER else SPINE
-    for x0, x1 in mim_zones:
-        if x0 - width / 2 - 1.0 < x < x1 + width / 2 + 1.0:
+    width, (low, high) = POWER_SPINE if net in POWER else SPINE, channel_range(net)
+    for x0, x1, index in mim_zones:
+        if low <= index <= high and x0 - width / 2 - 1.0 < x < x1 + width / 2 + 1.0:
             return False
     if net in TM2_BUSES and any(abs(x - sx) < half + 0.95 + 1.64 for sx, half in straps):
         return False
     if net in M3_BUSES and any(abs(x - sx) < half + 0.4 + 0.5 for sx, half in strips):
         return False
     for other, ox in placed:
+        other_low, other_high = channel_range(other)
+        if other_high < low or high < other_low:
+            continue
         space = SPINE_SPACE if {net_class(net), net_class(other)} != {0, 2} else QUIET_SPACE
         if abs(x - ox) < (width + (POWER_SPINE if other in POWER else SPINE)) / 2 + space:
             return False
@@ -277,14 +298,34 @@ def choose(net, preferred, placed):
 verticals, placed = {}, []
 preferred = {"xreplica_plate": [x_replica + PITCH_X / 2], "vss": [low_x + 3.0, high_x - 3.0],
              "vdd": [low_x + 6.0, high_x - 6.0]}
+def target(net, pins):
+    """Where a vertical adds the least track to the spans it joins; of equal places, the one furthest out."""
+    spans = {}
+    for px, index in pins:
+        low, high = spans.get(index, (px, px))
+        spans[index] = (min(low, px), max(high, px))
+    if net in bus_reach:
+        spans["band"] = bus_reach[net]
+    cost = {x: sum(max(low - x, 0.0, x - high) for low, high in spans.values()) for span in spans.values() for x in span}
+    return max((x for x in cost if cost[x] <= min(cost.values()) + 0.5), key=abs)
+
+
+bus_reach = {}
+for index, nets in enumerate(COLUMNS):
+    for pair in nets:
+        for net in pair:
+            low, high = bus_reach.get(net, (column_x(index + 1), column_x(index + 1) + UNIT))
+            bus_reach[net] = (min(low, column_x(index + 1)), max(high, column_x(index + 1) + UNIT))
+
 for net in sorted(wanted, key=lambda net: (net in POWER, net_class(net), net)):
-    xs = [px for nets in channel_nets for px in nets.get(net, [])]
-    sides = [side for side in ([x for x in xs if x < -5.0], [x for x in xs if x > 5.0]) if side]
-    targets = preferred.get(net) or ([sum(side) / len(side) for side in sides] if len(sides) == 2 and net not in
-                                     reach_band else [sum(xs) / len(xs)])
+    pins = [(px, index) for index, nets in enumerate(channel_nets) for px in nets.get(net, [])]
+    sides = [side for side in ([p for p in pins if p[0] < -5.0], [p for p in pins if p[0] > 5.0])
+             if len({index for _, index in side}) > 1]
+    targets = preferred.get(net) or [target(net, side) for side in sides if net not in reach_band] \
+        or [target(net, pins)]
     verticals[net] = []
-    for target in targets:
-        x = choose(net, target, placed)
+    for x in targets:
+        x = choose(net, x, placed)
         placed.append((net, x))
         verticals[net].append(x)
 
@@ -318,9 +359,8 @@ def pack(index):
         reach = xs + links[(net, index)]
         span[net] = (min(reach + [low_x]) - 1.0, max(reach + [high_x]) + 1.0) if net in POWER else \
             (min(reach) - 0.4, max(reach) + 0.4)
-    order = (0, 1, 2) if rows[index].get("order") != "reversed" else (2, 1, 0)
     levels = []
-    for kind in order:
+    for kind in (0, 1, 2):
         first = len(levels)
         for net in sorted((n for n in nets if net_class(n) == kind), key=lambda n: (n not in POWER, span[n][0])):
             width = POWER_TRACK if net in POWER else TRACK
@@ -430,8 +470,8 @@ for gap_x, net in strap_net.items():
     top.via(gap_x, bus_y[net], "TopMetal1", "TopMetal2")
 
 # Cg's top plates
-for x, net, y_centre in cg_straps:
-    y0 = rows[-1]["y"] + y_centre
+for x, net, y_start in cg_straps:
+    y0 = rows[-1]["y"] + y_start
     top.rect("TopMetal1", x - 0.82, y0, x + 0.82, bus_y[net] + 0.82)
     top.via(x, bus_y[net], "TopMetal1", "TopMetal2")
     bus_x[net].append(x)
