@@ -168,7 +168,7 @@ def place(canvas, items, x, height):
     """Items left to right from x in the canvas's local coordinates, each group's top at height, so that short
     devices beside a tall one keep short risers. Returns the right edge, pins and MIMs."""
     entries = [entry for item in items for entry in expand(item)]
-    pins, mims, previous = [], [], None
+    pins, mims, groups, previous = [], [], [], None
     for key, members in groupby(entries, key=group_key):
         members = list(members)
         base = height - max(map(tall, members))
@@ -195,8 +195,13 @@ def place(canvas, items, x, height):
             pins.append(canvas.tie(key[0], start, x, base, key[1]))
             if key[0] == "pmos":
                 canvas.cover(start, base, x, height)
+        groups.append((part(members[0][0].name), (x - start) * (height - base)))
         previous = key
-    return x, [(canvas.x(px), py, net, start) for px, py, net, start in pins], mims
+    return x, [(canvas.x(px), py, net, start) for px, py, net, start in pins], mims, groups
+
+
+def part(name):
+    return name.split(".")[0] if name.startswith(("ota.", "replica.")) else "switches"
 
 
 def cg_pins(canvas, device, x, right, base):
@@ -221,7 +226,7 @@ def draw_row(spec):
         scratch = Canvas(ly, "scratch", cells)
         width = place(scratch, centre, 0.0, height)[0]
         ly.delete_cell(scratch.cell.cell_index())
-    _, pins, mims = place(canvas, centre, -width / 2, height) if centre else (0.0, [], [])
+    _, pins, mims, groups = place(canvas, centre, -width / 2, height) if centre else (0.0, [], [], [])
     first = expand(spec["half"][0])[0]
     if centre:
         last = expand(centre[-1])[-1]
@@ -231,11 +236,12 @@ def draw_row(spec):
     extent = [-width / 2, width / 2]
     for flip, names in sides:
         canvas.flip = flip
-        edge, found, caps = place(canvas, names, start, height)
-        pins, mims = pins + found, mims + caps
+        edge, found, caps, drawn = place(canvas, names, start, height)
+        pins, mims, groups = pins + found, mims + caps, groups + drawn
         extent.append(canvas.x(edge))
     canvas.flip = False
-    return dict(spec, cell=canvas.cell, pins=pins, height=height, mims=mims, left=min(extent), right=max(extent))
+    return dict(spec, cell=canvas.cell, pins=pins, height=height, mims=mims, groups=groups, left=min(extent),
+                right=max(extent))
 
 
 cg_straps = []
@@ -564,3 +570,16 @@ out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/int1_core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
 print_measures(top.cell)
+
+# AREA SPLIT
+# Devices by their groups' boxes, tap rows included; the array with its dummy
+# ring and skirt; the replica's units by their block. Wiring is the rest:
+# channels, verticals, the bus band and the spaces between.
+area = {"array": (ring.width() + 2 * SKIRT) * (ring.height() + 2 * SKIRT),
+        "replica": (PITCH_X + UNIT + 1.2) * (3 * PITCH_Y + UNIT + 1.2)}
+for row in rows:
+    for name, size in row["groups"]:
+        area[name] = area.get(name, 0.0) + size
+area["wiring"] = top.cell.dbbox().area() - sum(area.values())
+for name in ("array", "ota", "replica", "switches", "wiring"):
+    print(f"area_{name}_um2 = {area[name]:.0f}")
