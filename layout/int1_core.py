@@ -87,10 +87,10 @@ ROWS = [
 # several fF.
 SWITCHING = {"p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "q", "qb", "test", "pd",
              "refp_p_b", "refn_p", "refp_n_b", "refn_n"}
-SWITCHING |= {net for device in DEVICES.values() if not isinstance(device, Mim) for net in device[5:8]
-              if net.startswith(("xbootp_", "xbootn_", "xdac_")) or net in
-              {f"xreplica_{name}" for name in ("testb", "en", "enb", "en_mid", "charge", "chargeb", "ch_mid",
-                                               "empty", "em_mid")}}
+SWITCHING |= {f"xreplica_{name}" for name in ("testb", "en", "enb", "en_mid", "charge", "chargeb", "ch_mid", "empty",
+                                              "em_mid")}
+SWITCHING |= {net for device in DEVICES.values() if not isinstance(device, Mim)
+              for net in (device.drain, device.gate, device.source) if net.startswith(("xbootp_", "xbootn_", "xdac_"))}
 # The input and x2 are analog, but they keep the switching nets' distance from the plates.
 AGGRESSORS = {"inp", "inn", "x2p", "x2n"}
 QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "vbn_cm", "vbp_tail", "vbp_cas", "vbn_cas", "atest",
@@ -301,9 +301,13 @@ def choose(net, preferred, placed):
     raise SystemExit(f"no room for a vertical of {net} near {preferred:.1f}")
 
 
-verticals, placed = {}, []
-preferred = {"xreplica_plate": [x_replica + PITCH_X / 2], "vss": [low_x + 3.0, high_x - 3.0],
-             "vdd": [low_x + 6.0, high_x - 6.0]}
+bus_reach = {}  # x span of each bus net's columns
+for index, nets in enumerate(COLUMNS):
+    for net in {net for pair in nets for net in pair}:
+        low, high = bus_reach.get(net, (column_x(index + 1), column_x(index + 1) + UNIT))
+        bus_reach[net] = (min(low, column_x(index + 1)), max(high, column_x(index + 1) + UNIT))
+
+
 def target(net, pins):
     """Where a vertical adds the least track to the spans it joins; of equal places, the one furthest out."""
     spans = {}
@@ -316,13 +320,10 @@ def target(net, pins):
     return max((x for x in cost if cost[x] <= min(cost.values()) + 0.5), key=abs)
 
 
-bus_reach = {}
-for index, nets in enumerate(COLUMNS):
-    for pair in nets:
-        for net in pair:
-            low, high = bus_reach.get(net, (column_x(index + 1), column_x(index + 1) + UNIT))
-            bus_reach[net] = (min(low, column_x(index + 1)), max(high, column_x(index + 1) + UNIT))
-
+# Analog nets choose first, supplies last at both ends of the rows.
+verticals, placed = {}, []
+preferred = {"xreplica_plate": [x_replica + PITCH_X / 2], "vss": [low_x + 3.0, high_x - 3.0],
+             "vdd": [low_x + 6.0, high_x - 6.0]}
 for net in sorted(wanted, key=lambda net: (net in POWER, net_class(net), net)):
     pins = [(px, index) for index, nets in enumerate(channel_nets) for px in nets.get(net, [])]
     sides = [side for side in ([p for p in pins if p[0] < -5.0], [p for p in pins if p[0] > 5.0])
