@@ -52,6 +52,12 @@ def partner(name):
     return PARTNERS.get(name, name)
 
 
+def mirror(item):
+    if isinstance(item, str):
+        return partner(item)
+    return item if item[0] == "abba" else (partner(item[0]), *item[1:])
+
+
 # Gate by gate, so that each net's track stays short.
 BOOT = ["nswitch", "ninput", "nhold", "npass", "ncascode", "nclear", "nbottom", "nlate", "nrelease", "ndelay",
         "pdelay", "prelease", "ppass", "ptop", "pcharge", "cdelay", "cboost"]
@@ -62,10 +68,10 @@ REPLICA = ["tinvn", "tinvp", "enp1", "enp2", "enn1", "enn2", "einvn", "einvp", "
 # ROWS
 # From the bottom. A row holds a centred group, a half drawn on both sides of the
 # axis and extras beyond each half. Every pin rises to the channel above its row.
-# An item is a device, a part of one, or two devices interleaved ABBA with dummies.
+# An item is a device, some fingers of one, or two devices interleaved ABBA with dummies.
 ROWS = [
     dict(name="sources",
-         half=[("ota.tail", 0.5), "ota.src2"],
+         half=[("ota.tail", DEVICES["ota.tail"].ng // 2), "ota.src2"],
          left=["replica.turn", "replica.source"]),
     dict(name="sinks",
          half=["ota.casn2", "ota.sink2", "ota.s1bnn", "ota.s1tnn", "ota.s2bnn", "ota.s2tnn",
@@ -150,7 +156,7 @@ def expand(item):
         return abba(DEVICES, *item[1:])
     if isinstance(item, tuple):
         device = DEVICES[item[0]]
-        return [(device._replace(w=device.w * item[1], ng=round(device.ng * item[1])), False)]
+        return [(device._replace(w=device.w * item[1] / device.ng, ng=item[1]), False)]
     return [(DEVICES[item], False)]
 
 
@@ -219,7 +225,7 @@ def draw_row(spec):
     canvas = Canvas(ly, "row_" + spec["name"], cells)
     centre = spec.get("centre", [])
     sides = ((False, spec["half"] + spec.get("right", [])),
-             (True, [partner(name) if isinstance(name, str) else name for name in spec["half"]] + spec.get("left", [])))
+             (True, [mirror(item) for item in spec["half"]] + spec.get("left", [])))
     height = max(tall(entry) for item in centre + sides[0][1] + sides[1][1] for entry in expand(item))
     width = 0.0
     if centre:
@@ -246,6 +252,17 @@ def draw_row(spec):
 
 cg_straps = []
 rows = [draw_row(spec) for spec in ROWS]
+
+# Every row device is drawn once with all its fingers; the array draws the units.
+fingers = {}
+for spec in ROWS:
+    mirrored = [mirror(item) for item in spec["half"]]
+    for item in spec.get("centre", []) + spec["half"] + mirrored + spec.get("left", []) + spec.get("right", []):
+        for device, dummy in expand(item):
+            fingers[device.name] = fingers.get(device.name, 0) + (0 if dummy else getattr(device, "ng", 1))
+wrong = [name for name, device in DEVICES.items() if not name.startswith(("cs1", "ci1", "replica.cap"))
+         and fingers.get(name) != getattr(device, "ng", 1)]
+assert not wrong, f"drawn in part or more than once: {', '.join(wrong)}"
 low_x, high_x = min(row["left"] for row in rows), max(row["right"] for row in rows)
 
 # CHANNELS AND VERTICALS
