@@ -106,7 +106,8 @@ POWER = ("vdd", "vss")
 # RULES AND PITCHES
 GAP = 0.6
 GROUP_GAPS = {("pmos", "nmos"): 1.0, ("nmos", "pmos"): 1.4, ("pmos", "pmos"): 2.6}  # ntap1 brings nBuLay
-RISER, TRACK, POWER_TRACK, TRACK_SPACE = 0.28, 0.38, 1.2, 1.0
+RISER, TRACK, POWER_TRACK = 0.28, 0.38, 1.2
+TRACK_SPACE, LOGIC_SPACE = 1.0, 0.6  # the second between two levels of bias or of switching nets
 SPINE, POWER_SPINE, SPINE_SPACE, QUIET_SPACE = 0.62, 2.0, 1.0, 3.0
 UNIT = DEVICES["cs1p1"].side
 PITCH_X, PITCH_Y = UNIT + 1.2 + 4.01, UNIT + 1.2 + 0.61  # a strap's gap across, a wide-metal space up
@@ -394,13 +395,15 @@ def pack(index):
                     level["nets"].append(net)
                     break
             else:
-                levels.append({"width": width, "nets": [net]})
+                levels.append({"width": width, "nets": [net], "kind": kind})
     tracks, y = {}, 0.5
-    for level in levels:
+    for level, above in zip(levels, levels[1:] + [None]):
         for net in level["nets"]:
             tracks[net] = (y + level["width"] / 2, level["width"], span[net])
-        y += level["width"] + TRACK_SPACE
-    return tracks, y - TRACK_SPACE + 0.5
+        y += level["width"]
+        if above:
+            y += LOGIC_SPACE if level["kind"] == above["kind"] != 0 else TRACK_SPACE
+    return tracks, y + 0.5
 
 
 # ROWS AND CHANNELS, Y
