@@ -196,13 +196,13 @@ class Canvas:
             self.cell.shapes(self.layer(name)).insert(found.bbox() if name == "NWell" else (found & area).bbox())
 
 
-def abba(devices, first, second, fingers):
-    """Two matched devices cut into units of some fingers, interleaved ABBA, with a dummy at each end.
+def abba(devices, first, second, units):
+    """Two matched devices each cut into an even number of units, interleaved ABBA, with a dummy at each end.
     Returns (device, is_dummy) in order."""
     a, b = devices[first], devices[second]
-    units = a.ng // fingers
+    fingers = a.ng // units
     assert units % 2 == 0 and units * fingers == a.ng and (b.w, b.l, b.ng) == (a.w, a.l, a.ng), \
-        f"{first} and {second} do not split into an even number of equal units"
+        f"{first} and {second} do not split into {units} equal units each"
     part = {d.name: d._replace(w=d.w / units, ng=fingers) for d in (a, b)}
     return [(part[first], True), *((part[n], False) for n in [first, second, second, first] * (units // 2)),
             (part[first], True)]

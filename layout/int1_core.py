@@ -68,19 +68,26 @@ REPLICA = ["tinvn", "tinvp", "enp1", "enp2", "enn1", "enn2", "einvn", "einvp", "
 # ROWS
 # From the bottom. A row holds a centred group, a half drawn on both sides of the
 # axis and extras beyond each half. Every pin rises to the channel above its row.
-# An item is a device, some fingers of one, or two devices interleaved ABBA with dummies.
+# An item is a device, some fingers of one, or two devices interleaved ABBA with
+# dummies, each in some units. The top sources take the rest of the tail's row
+# and finish in the row below.
+SOURCE_SPLIT = min(DEVICES["ota.src2"].ng, int((100.0 - 1.4 - DEVICES["ota.tail"].ng // 2 * 0.88 - 1.0)
+                                               / (DEVICES["ota.src2"].l + 0.38)))
 ROWS = [
-    dict(name="sources",
-         half=[("ota.tail", DEVICES["ota.tail"].ng // 2), "ota.src2"],
-         left=["replica.turn", "replica.source"]),
+    dict(name="replica",
+         centre=["replica." + name for name in reversed(REPLICA)] + ["replica.turn", "replica.source"],
+         half=[("ota.src2", DEVICES["ota.src2"].ng - SOURCE_SPLIT)]),
+    dict(name="tail",
+         half=[("ota.tail", DEVICES["ota.tail"].ng // 2), ("ota.src2", SOURCE_SPLIT)]),
     dict(name="sinks",
-         half=["ota.casn2", "ota.sink2", "ota.s1bnn", "ota.s1tnn", "ota.s2bnn", "ota.s2tnn",
-               "ota.s1bnp", "ota.s1tnp", "ota.s2bnp", "ota.s2tnp", "ota.ccn", "ota.crn"],
-         left=["replica." + name for name in REPLICA],
-         right=["replica.dio1", "replica.sink1", "replica.dio2", "replica.sink2"]),
+         half=["ota.casn2", "ota.sink2", "ota.s1bnn", "ota.s1tnn", "ota.s2bnn", "ota.s2tnn", "ota.s1bnp", "ota.s1tnp",
+               "ota.s2bnp", "ota.s2tnp", "ota.ccn", "ota.crn", "dac.pb1", "dac.pb2", "dac.pd", "dac.nb1", "dac.nb2",
+               "dac.nd"],
+         left=["replica.dio1", "replica.sink1", "replica.dio2", "replica.sink2"]),
     dict(name="pair",
-         centre=[("abba", "ota.pair1", "ota.pair2", 2), ("abba", "replica.pair1", "replica.pair2", 1), "replica.tail"],
-         half=["ota.casp2", "dac.pb1", "dac.pb2", "dac.pd", "dac.nb1", "dac.nb2", "dac.nd"]),
+         centre=[("abba", "ota.pair1", "ota.pair2", 10), ("abba", "replica.pair1", "replica.pair2", 2),
+                 "replica.tail"],
+         half=["ota.casp2"]),
     dict(name="switches",
          half=["ntp2n", "ntp1n", "cgn", "ngs1n", "ngs2n", "pgs1n", "pgs2n", "prefn", "nrefn"]
          + ["bootn." + name for name in BOOT]),
@@ -157,7 +164,7 @@ def expand(item):
         return abba(DEVICES, *item[1:])
     if isinstance(item, tuple):
         device = DEVICES[item[0]]
-        return [(device._replace(w=device.w * item[1] / device.ng, ng=item[1]), False)]
+        return [(device._replace(w=device.w * item[1] / device.ng, ng=item[1]), False)] if item[1] else []
     return [(DEVICES[item], False)]
 
 
@@ -225,8 +232,8 @@ def draw_row(spec):
     """One row in a cell of its own, drawn at y = 0 about the axis."""
     canvas = Canvas(ly, "row_" + spec["name"], cells)
     centre = spec.get("centre", [])
-    sides = ((False, spec["half"] + spec.get("right", [])),
-             (True, [mirror(item) for item in spec["half"]] + spec.get("left", [])))
+    half = spec.get("half", [])
+    sides = ((False, half + spec.get("right", [])), (True, [mirror(item) for item in half] + spec.get("left", [])))
     height = max(tall(entry) for item in centre + sides[0][1] + sides[1][1] for entry in expand(item))
     width = 0.0
     if centre:
@@ -234,13 +241,17 @@ def draw_row(spec):
         width = place(scratch, centre, 0.0, height)[0]
         ly.delete_cell(scratch.cell.cell_index())
     _, pins, mims, groups = place(canvas, centre, -width / 2, height) if centre else (0.0, [], [], [])
-    first = expand(spec["half"][0])[0]
+    extent = [-width / 2, width / 2]
+    entries = [entry for item in half for entry in expand(item)]
+    if not entries:
+        return dict(spec, cell=canvas.cell, pins=pins, height=height, mims=mims, groups=groups, left=-width / 2,
+                    right=width / 2)
+    first = entries[0]
     if centre:
         last = expand(centre[-1])[-1]
         start = width / 2 + GROUP_GAPS.get((group_key(last)[0], group_key(first)[0]), GAP)
     else:
         start = max(GROUP_GAPS.get((group_key(first)[0],) * 2, GAP), 1.0) / 2
-    extent = [-width / 2, width / 2]
     for flip, names in sides:
         canvas.flip = flip
         edge, found, caps, drawn = place(canvas, names, start, height)
@@ -257,8 +268,8 @@ rows = [draw_row(spec) for spec in ROWS]
 # Every row device is drawn once with all its fingers; the array draws the units.
 fingers = {}
 for spec in ROWS:
-    mirrored = [mirror(item) for item in spec["half"]]
-    for item in spec.get("centre", []) + spec["half"] + mirrored + spec.get("left", []) + spec.get("right", []):
+    half = spec.get("half", [])
+    for item in spec.get("centre", []) + half + [mirror(item) for item in half] + spec.get("left", []) + spec.get("right", []):
         for device, dummy in expand(item):
             fingers[device.name] = fingers.get(device.name, 0) + (0 if dummy else getattr(device, "ng", 1))
 wrong = [name for name, device in DEVICES.items() if not name.startswith(("cs1", "ci1", "replica.cap"))
