@@ -107,7 +107,7 @@ build/layout/int1_core_schematic.spice: $(CORE_BLOCKS)
 	cat $^ > $@
 
 doc/int1_core_layout.png: build/layout/int1_core.gds layout/int1_core_png.py
-	$(KIT_KLAYOUT) $(PYTHON_EXE) layout/int1_core_png.py $< $@ 800 560
+	$(KIT_KLAYOUT) $(PYTHON_EXE) layout/int1_core_png.py $< $@ 800 780
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 # Outside CI. Each block's shortest bench runs once at each crossing of

@@ -1070,3 +1070,207 @@ Attempts
    The same 1 ns transfer deck took 61 s inside CI and 44.8 s alone, so
    eight jobs at once cost about a third more CPU time a job on this
    machine. The budget stays open in ``signoff/pending``.
+
+First integrator drawn whole
+----------------------------
+
+int1_core holds every device of the first integrator: ota1, the Cs1/Ci1
+array, Cg, trim_replica, the two bootstrapped input switches, the top-plate,
+DAC and resonator switches and the DAC gates (one ``dac_logic``). integ1 is
+a wrapper with the same ports, so every deck that includes it simulates the
+extracted plate, summing-node and Cg wiring. The estimates that stood for
+that wiring are removed (Cwcsp, Cwcsn, Cwx2p and Cwx2n in integ1, Cwtop,
+Cwbottom and Cwgate in the bootstrap switch). Inside the core the summing
+nodes are sump and sumn, and the plate nets keep their names (csp, topp,
+cgp), which the sampling bench now probes as ``xinteg1.xcore.csp``.
+
+``layout/int1_core.py`` reads the sizes and nets of every device from the
+block files, so a new size in ``blocks/ota1.spice`` is drawn by ``make
+layout`` without an edit to the script, and the script stops if a device is
+not drawn exactly once. The helpers that a second core will need (a via
+stack, a tap row, a dummy, a MOS with its straps, the ABBA split and the
+measures) are in ``layout/drawing.py``.
+
+Placement
+   Five rows of devices stand under the bus band and the array. Each row
+   holds a centred group and a half that is listed for the N side from the
+   axis outward and drawn mirrored for the P side, so the two sides of the
+   switches, the CMFB and the folding branches are mirror images about the
+   core's axis. From the bottom:
+
+   * replica: the test-mode logic, mirrors and plate switches of
+     trim_replica, and the top sources' fingers that the tail row cannot hold
+   * tail: half of ota1's tail and the top sources on each side
+   * sinks: the NMOS cascodes, sinks, CMFB switches and capacitors, the DAC
+     gates, and the replica's NMOS mirrors on the left
+   * pair: ota1's pair as ten ABBA units a device with a dummy at each end,
+     the replica's pair and tail beside it, and the PMOS cascodes
+   * switches: the top-plate switches nearest the axis, Cg and its switches,
+     the DAC switches and the bootstrap circuits with their boost capacitors
+     at the ends
+
+   The eight units of the capacitance replica stand left of the array,
+   outside its dummy ring. Each Cg stands under the outer TopMetal1 strap of
+   its own Cs1 column, so its top plate joins that strap without a wire of
+   its own.
+
+Wiring
+   The pins of each row rise on Metal3 to Metal4 tracks in the channel above
+   the row. Analog tracks are nearest the row, bias and supply tracks above
+   them as a shield, and clocks and logic furthest, so no switching track
+   runs beside a CMFB plate, a summing node or Cg. Each group of devices is
+   drawn with its top against the channel, because a small switch at the
+   foot of the row that the 18 um boost capacitor sets would rise 20 um beside
+   its neighbour. A net that spans channels, or reaches the bus band, runs on
+   a Metal5 vertical over the rows, placed where it adds the least track. A
+   vertical of a switching net or of the input or x2 keeps 3 um from the
+   verticals of the plate and summing nets.
+
+The area split, from the script's printed measures (``make layout``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um^2)
+   * - Cs1/Ci1 array with its dummy ring and skirt
+     - 16,444
+   * - ota1, by its groups' boxes with their tap rows
+     - 2,904
+   * - trim_replica, devices and capacitance units
+     - 2,132
+   * - switches, bootstrap circuits, DAC gates and Cg
+     - 2,287
+   * - wiring: channels, verticals, bus band and spaces
+     - 34,524
+   * - int1_core, 244.13 by 238.77 um
+     - 58,292
+
+The first drawing, which held no switch, covered 63,026 um^2. The present
+rows are sized for longer top sources and sinks: with the sizes that the
+noise work had in hand (top sources 385/1 um in 77 fingers, sinks 96/1.2 um,
+pair 200/0.5 um, refresh capacitors 8.1 um) the same script draws 58,629
+um^2 and passes drc and lvs.
+
+The script also measures what it drew. The largest distance from N+ to its
+nearest substrate tie is 6.60 um (LU.b allows 20 um), and the smallest
+spaces beside wide lines are below ("none" where the layer has no line of
+that class).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Beside lines over the wide width
+     - Beside lines over 10 um wide and long
+   * - Metal1 (rule 0.22 um)
+     - 1.110 um
+     -
+   * - Metal2 (rule 0.24 um, 0.6 um)
+     - 1.400 um
+     - none
+   * - Metal3
+     - 1.000 um
+     - none
+   * - Metal4
+     - 0.600 um
+     - none
+   * - Metal5
+     - 0.600 um
+     - 0.610 um
+   * - TopMetal2 (rule 5 um)
+     - none
+     -
+
+Rows on the extraction of this core (``make layout``, then each command
+below; clkgen, bias, integ2 and the comparator are schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Value
+   * - settle_ns (at most 12 ns)
+     - ``signoff sim signoff/int1-core.toml settle --corner ss_hot``
+     - 11.211 ns (11.37 ns on the first drawing)
+   * - settle_ns
+     - the same at tt, ss_cold, ff_cold (``-j 2``)
+     - 8.475, 10.700, 6.455 ns
+   * - settle2_ns (integ2)
+     - the same runs, tt, ss_hot, ss_cold, ff_cold
+     - 7.332, 10.570, 10.920, 5.451 ns
+   * - sampling_harmonics_dbc (at most -78.2 dBc)
+     - ``signoff sim signoff/galley-sigma.toml sampling --corner tt``
+     - -120.05 dBc
+   * - transfer_a1, transfer_g
+     - ``signoff sim signoff/galley-sigma.toml sndr --corner tt --samples 0``
+     - 0.24672, 2.674e-3 (standard error 0.30e-3)
+   * - sndr_db
+     - the same run
+     - 69.09 dB
+   * - plate_wiring_ff, trim_code, ugf_error_pct
+     - ``signoff sim signoff/galley-sigma.toml trim --corner tt --samples 0``
+     - 42.82 fF, code 6, 4.81 / 0 / 4.18 % at 1.08, 1.2, 1.32 V
+
+The replica's plate carries 42.8 fF of wiring against 88.6 fF on the first
+drawing, and the search deck adds whatever the extraction finds, so the
+search and the pins still read the same plate. The trim constants were
+fitted with the old plate and were not fitted again here; at tt the search
+still picks code 6 with the same errors.
+
+The planted Cs1 strap slip (``tests/faults/int1_core_cs1_strap.patch``) is
+caught by ``signoff run signoff/int1-core.toml --only faults``: lvs finds
+one NMOS and one net fewer in the layout. The straight resonator leads
+(``tests/faults/resonator_straight.patch``) now edit int1_core, whose
+drawing follows the schematic, so that fault needs ``make layout`` as its
+build. On a patched copy after ``make layout`` the sndr bench at tt gave
+transfer_g = -1.69e-3 and 65.75 dB, below the 66 dB row; the other corners
+were not run.
+
+Resonator plate coupled to its own switches' sources
+-----------------------------------------------------
+
+Seen
+   The extraction of an early whole drawing (``make layout``) put 45 fF of
+   wiring on cgp against Cg's 6.7 fF, 18.8 fF of it to vcm and 9.1 fF to
+   x2n, and 9.7 fF from topp to vcmi and 2.6 fF from topp to p1.
+
+Cause
+   The channel under the array ran the other way round, with the plate nets
+   on the tracks nearest the bus band, so their risers climbed the whole
+   channel on Metal3 beside the source risers of the same switches. The
+   small switches also sat at the foot of a row made 20 um tall by the boost
+   capacitors, which added 13 um to every riser.
+
+Fix
+   Analog tracks are nearest the row in every channel, and every group is
+   drawn with its top against the channel. cgp now carries 8.4 fF (2.5 fF to
+   vcm, 2.2 fF to x2n, 0.25 fF to topp), and topp 1.8 fF to vcmi and 0.8 fF
+   to p1. The sndr bench's g at tt was 2.61e-3 on the earliest whole drawing
+   and 2.67e-3 now, within its standard error of 0.3e-3, since cgp is driven in
+   both phases. What matters is the coupling to topp, which adds to Cg.
+
+Whole core failed drc at first
+------------------------------
+
+Seen
+   ``signoff run signoff/int1-core.toml --only drc,lvs``: lvs passed, drc
+   found Cnt.g (20), TM1.a (6), V4.c1 (6), NBL.e (4) and TV2.b (1).
+
+Cause
+   * Cnt.g: on 0.13 um gates with two fingers or more the poly bar ended at
+     the outer gates' edges, inside the 0.16 um contacts.
+   * TM1.a: a 2.06 um cmim draws a TopMetal1 plate narrower than 1.64 um, and
+     Cg's strap started at its centre, leaving the plate's lower part alone.
+   * V4.c1: the supply verticals were placed past the ends of the supply
+     tracks.
+   * NBL.e: ntap1 draws nBuLay 0.24 um beyond its active, which came 0.76 um
+     from the NMOS before it.
+   * TV2.b: Cg's TopVia2 sat 1 um from the via of an array strap.
+
+Fix
+   The poly bar runs 0.1 um past the outer gates, Cg's strap covers its plate
+   from 0.4 um above the MIM's edge, the supply tracks reach their verticals,
+   1.4 um separate an NMOS group from the PMOS group after it, and each Cg
+   stands under the array strap of its own top plate and joins it.
