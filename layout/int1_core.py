@@ -58,9 +58,11 @@ def mirror(item):
     return item if item[0] == "abba" else (partner(item[0]), *item[1:])
 
 
-# Gate by gate, so that each net's track stays short.
+# Gate by gate, so that each net's track stays short. The boosted well's devices
+# close the switch rows, so that the supply verticals pass beside the boost
+# capacitors, not outside them.
 BOOT = ["nswitch", "ninput", "nhold", "npass", "ncascode", "nclear", "nbottom", "nlate", "nrelease", "ndelay",
-        "pdelay", "prelease", "ppass", "ptop", "pcharge", "cdelay", "cboost"]
+        "pdelay", "prelease", "ppass", "cdelay", "cboost", "ptop", "pcharge"]
 REPLICA = ["tinvn", "tinvp", "enp1", "enp2", "enn1", "enn2", "einvn", "einvp", "gatep", "gateoff", "gaten", "diffn",
            "diffp", "chp1", "chp2", "chn1", "chn2", "chinvn", "chinvp", "emp1", "emp2", "emn1", "emn2", "chargen",
            "empty", "chargep"]
