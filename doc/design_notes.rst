@@ -1126,7 +1126,10 @@ Wiring
    vertical of a switching net or of the input or x2 keeps 3 um from the
    verticals of the plate and summing nets.
 
-The area split, from the script's printed measures (``make layout``):
+The core is drawn with ota1's sizes from the noise work (commit 440ffba:
+input pair 200/0.5 um, sinks 96/1.2 um, top sources 380/1 um, refresh
+capacitors 10 um square). The area split, from the script's printed
+measures (``make layout``):
 
 .. list-table::
    :header-rows: 1
@@ -1136,21 +1139,19 @@ The area split, from the script's printed measures (``make layout``):
    * - Cs1/Ci1 array with its dummy ring and skirt
      - 16,444
    * - ota1, by its groups' boxes with their tap rows
-     - 2,904
+     - 4,556
    * - trim_replica, devices and capacitance units
      - 2,132
    * - switches, bootstrap circuits, DAC gates and Cg
      - 2,287
    * - wiring: channels, verticals, bus band and spaces
-     - 34,524
-   * - int1_core, 244.13 by 238.77 um
-     - 58,292
+     - 33,454
+   * - int1_core, 242.25 by 243.03 um
+     - 58,874
 
-The first drawing, which held no switch, covered 63,026 um^2. The present
-rows are sized for longer top sources and sinks: with the sizes that the
-noise work had in hand (top sources 385/1 um in 77 fingers, sinks 96/1.2 um,
-pair 200/0.5 um, refresh capacitors 8.1 um) the same script draws 58,629
-um^2 and passes drc and lvs.
+The first drawing, which held no switch, covered 63,026 um^2. With ota1's
+earlier sizes (pair 100/0.5 um, sinks 48/0.5 um, top sources 240/0.5 um)
+the same rows drew 58,292 um^2, and passed drc and lvs.
 
 The script also measures what it drew. The largest distance from N+ to its
 nearest substrate tie is 6.60 um (LU.b allows 20 um), and the smallest
@@ -1182,8 +1183,9 @@ that class).
      - none
      -
 
-Rows on the extraction of this core (``make layout``, then each command
-below; clkgen, bias, integ2 and the comparator are schematics):
+Rows on the extraction of this core with ota1's new sizes (``make layout``,
+then each command below; clkgen, bias, integ2 and the comparator are
+schematics, bias and ota2 as before the noise work):
 
 .. list-table::
    :header-rows: 1
@@ -1192,32 +1194,42 @@ below; clkgen, bias, integ2 and the comparator are schematics):
      - Run
      - Value
    * - settle_ns (at most 12 ns)
-     - ``signoff sim signoff/int1-core.toml settle --corner ss_hot``
-     - 11.211 ns (11.37 ns on the first drawing)
-   * - settle_ns
-     - the same at tt, ss_cold, ff_cold (``-j 2``)
-     - 8.475, 10.700, 6.455 ns
+     - ``signoff sim -j 2 signoff/int1-core.toml settle --corner ss_hot,tt,ss_cold,ff_cold``
+     - 9.880, 7.373, 9.454, 5.604 ns
    * - settle2_ns (integ2)
-     - the same runs, tt, ss_hot, ss_cold, ff_cold
-     - 7.332, 10.570, 10.920, 5.451 ns
+     - the same run
+     - 10.208, 7.279, 11.399, 5.352 ns
    * - sampling_harmonics_dbc (at most -78.2 dBc)
      - ``signoff sim signoff/galley-sigma.toml sampling --corner tt``
-     - -120.05 dBc
+     - -116.32 dBc
    * - transfer_a1, transfer_g
      - ``signoff sim signoff/galley-sigma.toml sndr --corner tt --samples 0``
-     - 0.24672, 2.674e-3 (standard error 0.30e-3)
+     - 0.24746, 2.361e-3 (standard error 0.12e-3)
    * - sndr_db
      - the same run
-     - 69.09 dB
-   * - plate_wiring_ff, trim_code, ugf_error_pct
+     - 70.92 dB
+   * - plate_wiring_ff, trim_code
      - ``signoff sim signoff/galley-sigma.toml trim --corner tt --samples 0``
-     - 42.82 fF, code 6, 4.81 / 0 / 4.18 % at 1.08, 1.2, 1.32 V
+     - 47.09 fF, code 6
 
-The replica's plate carries 42.8 fF of wiring against 88.6 fF on the first
-drawing, and the search deck adds whatever the extraction finds, so the
-search and the pins still read the same plate. The trim constants were
-fitted with the old plate and were not fitted again here; at tt the search
-still picks code 6 with the same errors.
+With ota1's earlier sizes the same rows gave 11.211 ns at ss_hot (11.37 ns
+on the first drawing), 8.475, 10.700 and 6.455 ns at tt, ss_cold and
+ff_cold, -120.05 dBc, a1 = 0.24672 and g = 2.674e-3 (standard error
+0.30e-3), 69.09 dB, and trim code 6 with 4.81, 0 and 4.18 % at 1.08, 1.2
+and 1.32 V.
+
+The trim bench on this branch still compares with the typical unity-gain
+frequency of the old ota1 (216.81 MHz), so with the new ota1 it reads 24.72
+to 36.70 % and the row misses. The noise work fitted the constants again
+(commit 257de24, 283.92 MHz). A copy of this branch with that commit's
+``benches/trim_decks.py`` and ``galley_sigma/trim.py`` and 440ffba's bias
+and ota2 gave code 6 and 4.88, 0 and 4.35 % at tt (same command), and
+9.911 ns of settling at ss_hot.
+
+The replica's plate carries 47.1 fF of wiring against 88.6 fF on the first
+drawing. The search deck adds whatever the extraction finds, so the search
+and the pins still read the same plate, but the trim constants were fitted
+on the first drawing's plate and were not fitted again here.
 
 The planted Cs1 strap slip (``tests/faults/int1_core_cs1_strap.patch``) is
 caught by ``signoff run signoff/int1-core.toml --only faults``: lvs finds

@@ -71,10 +71,17 @@ REPLICA = ["tinvn", "tinvp", "enp1", "enp2", "enn1", "enn2", "einvn", "einvp", "
 # From the bottom. A row holds a centred group, a half drawn on both sides of the
 # axis and extras beyond each half. Every pin rises to the channel above its row.
 # An item is a device, some fingers of one, or two devices interleaved ABBA with
-# dummies, each in some units. The top sources take the rest of the tail's row
-# and finish in the row below.
-SOURCE_SPLIT = min(DEVICES["ota.src2"].ng, int((100.0 - 1.4 - DEVICES["ota.tail"].ng // 2 * 0.88 - 1.0)
-                                               / (DEVICES["ota.src2"].l + 0.38)))
+# dummies, each in some units. The top sources take what the tail's row leaves
+# of HALF_ROW and finish in the row below.
+HALF_ROW = 100.0
+
+
+def pitch(name):
+    return DEVICES[name].l + 0.38  # the PCells' finger pitch
+
+
+SOURCE_SPLIT = min(DEVICES["ota.src2"].ng,
+                   int((HALF_ROW - 2.4 - DEVICES["ota.tail"].ng // 2 * pitch("ota.tail")) / pitch("ota.src2")))
 ROWS = [
     dict(name="replica",
          centre=["replica." + name for name in reversed(REPLICA)] + ["replica.turn", "replica.source"],
@@ -117,7 +124,8 @@ GAP = 0.6
 GROUP_GAPS = {("pmos", "nmos"): 1.0, ("nmos", "pmos"): 1.4, ("pmos", "pmos"): 2.6}  # ntap1 brings nBuLay
 RISER, TRACK, POWER_TRACK = 0.28, 0.38, 1.2
 TRACK_SPACE, LOGIC_SPACE = 1.0, 0.6  # the second between two levels of bias or of switching nets
-SPINE, POWER_SPINE, SPINE_SPACE, QUIET_SPACE = 0.62, 2.0, 1.0, 3.0
+SPINE, POWER_SPINE, SPINE_SPACE = 0.62, 2.0, 1.0
+SWITCHING_SPACE = 3.0  # between the verticals of a switching net and of a plate or summing net
 UNIT = DEVICES["cs1p1"].side
 PITCH_X, PITCH_Y = UNIT + 1.2 + 4.01, UNIT + 1.2 + 0.61  # a strap's gap across, a wide-metal space up
 GAP_CENTRE = 0.6 + (PITCH_X - UNIT - 1.2) / 2  # from a unit's edge
@@ -317,7 +325,7 @@ def allowed(net, x, placed):
         other_low, other_high = channel_range(other)
         if other_high < low or high < other_low:
             continue
-        space = SPINE_SPACE if {net_class(net), net_class(other)} != {0, 2} else QUIET_SPACE
+        space = SPINE_SPACE if {net_class(net), net_class(other)} != {0, 2} else SWITCHING_SPACE
         if abs(x - ox) < (width + (POWER_SPINE if other in POWER else SPINE)) / 2 + space:
             return False
     return True
