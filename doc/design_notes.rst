@@ -1236,9 +1236,31 @@ caught by ``signoff run signoff/int1-core.toml --only faults``: lvs finds
 one NMOS and one net fewer in the layout. The straight resonator leads
 (``tests/faults/resonator_straight.patch``) now edit int1_core, whose
 drawing follows the schematic, so that fault needs ``make layout`` as its
-build. On a patched copy after ``make layout`` the sndr bench at tt gave
-transfer_g = -1.69e-3 and 65.75 dB, below the 66 dB row; the other corners
-were not run.
+build. On a patched copy after ``make layout``, ``signoff sim
+signoff/galley-sigma.toml sndr --samples 0`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - transfer_g
+     - sndr_db (at least 66 dB)
+   * - tt
+     - -1.770e-3
+     - 66.22
+   * - ss_hot
+     - -1.978e-3
+     - 65.57
+   * - ss_cold
+     - -2.209e-3
+     - 64.79
+   * - ff_cold
+     - -2.356e-3
+     - 65.42
+
+With the quieter ota1 the fault no longer fails the row at tt, and it
+fails the other corners by 0.4 to 1.2 dB. With ota1's earlier sizes it gave
+65.75 dB at tt (the other corners were not run then).
 
 Resonator plate coupled to its own switches' sources
 -----------------------------------------------------
