@@ -9,7 +9,6 @@ galley-sigma first integrator settling, full-scale input against the opposite DA
 .include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/clkgen.spice
 .include $ROOT/blocks/dac_logic.spice
-.include $ROOT/blocks/bootstrap_switch.spice
 
 * The supplies ramp up in the first 50 ns, because the operating point at full
 * supply failed at ss_cold. Clock k (0 to 31) starts at 60 ns + k tclk. After the 32nd phase 1 the clock
