@@ -136,6 +136,13 @@ corners and the other crossings ran to the end. A copy of the deck with a
 0.5 ns step ceiling in place of 1 ns ran through there and gave -120.44 dBc
 (``signoff sim -j 1 build/me/cross_try.toml sampling_half --corner
 ff_hot_low``, a private configuration that includes ``design/crossings.toml``).
-The circuit therefore meets the row there, but the committed bench does not
-run through, so the case is listed in ``signoff/pending`` as
-``crossing_sampling_ff_hot_low``.
+The circuit therefore met the row there, but the committed bench did not
+run through, so the case was listed in ``signoff/pending``.
+
+The sampling bench now runs 144 clocks with a band-edge tone (see "Cheaper
+modulator, sampling and settling benches" in ``doc/design_notes.rst``). That
+deck, at its 1 ns ceiling, ran through at ff_hot_low on the drawn core that
+holds integ1's switches, with ota1's sizes of the first noise repair, and
+gave -109.5 dBc (``signoff sim design/crossings.toml sampling --corner
+ff_hot_low --samples 0``). The other figures of this page were not run
+again on the new core.

@@ -254,3 +254,110 @@ again against the specification. R15 is closed by R18, R20 and R21 together.
        See "Integrator common modes" in ``doc/design_notes.rst``.
      - ``wakeup``, ``settling`` on the extracted core, and the runs named in
        that note.
+
+Review of the drawn-macro plan and of the model
+-----------------------------------------------
+
+The landed corners, model, logic and datasheet were read again, with runs on
+a clean clone, and the plan for drawing the whole macro was read against
+them, hunting faults at limits, between blocks and against the budgets.
+R26 to R32 are taken up in the first of the three drawing steps; R33
+belongs to the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - ota1's flicker noise was four times its 0.16e-9 V^2 budget (352 nV/rtHz
+       at 1 kHz at its input), so sndr_stretch missed at every corner. The
+       budget had counted the input pair alone.
+     - serious
+     - R26_FIX
+     - The sndr bench lists ota1's and ota2's largest .noise contributors at
+       1 kHz and 100 kHz and prints ota1's in-band flicker referred to the
+       input (``ota1_flicker_inband_v2``); ``sndr``, ``sndr_stretch`` and
+       ``sndr_mismatch``.
+   * - R27
+     - A clean clone's ``.ci/run`` took 165 CPU-minutes and 27.7 minutes on 8
+       cores, with no room for more drawn blocks.
+     - serious
+     - The modulator deck runs with a 50 fC charge tolerance (two thirds of
+       the time points), the sampling record is 128 samples of a band-edge
+       tone, the settle deck resolves only its tested clock at 50 ps, and
+       the configurations run side by side. See "Cheaper modulator,
+       sampling and settling benches" in ``doc/design_notes.rst``.
+     - The old and new figures of every row those benches feed, side by
+       side in that note; the README's record of the CI run.
+   * - R28
+     - ``make modulator`` depended only on the RTL, so on a fresh clone it
+       ran before the core was extracted and the Python packages were
+       installed, and stopped.
+     - serious
+     - The main job depends on the build (the core's extraction and the
+       logic's netlists included) and on the packages.
+     - ``tests/test_make.py`` (a copy of the tracked files plans the
+       extraction, the packages and the RTL before the simulation); a run
+       of ``make modulator`` on a fresh clone.
+   * - R29
+     - sd_ctrl was clocked from the CLK pin, which runs in power-down. Its
+       14 flip-flops would draw about 9 uA against the 2 uA row, which the
+       d_cosim bridges hid.
+     - serious
+     - ``logic_clock`` (four kit cells) stops the logic's clock while PD is
+       high and gives it the first whole CLK pulse after PD falls. The
+       powerdown deck holds sd_ctrl as its gate-level netlist, and the
+       modulator bench adds the netlist's own current to active power.
+     - ``pd_current`` with the gate-level netlist (1.348 uA against 9.196 uA
+       clocked from the pin, ff and 85 C); ``active_power``;
+       ``ready_after_wakeup``; ``logic_bench`` and the flow's slack rows.
+   * - R30
+     - With the switches in leaves of their own, the plate, summing-node and
+       Cg nets would exist only in the whole macro's extraction, where only
+       function_tt sees them. A few fF on Cg's wire move g by tens of
+       percent.
+     - serious
+     - int1_core holds integ1's input, top-plate, DAC and resonator
+       switches, the bootstrap circuits and the DAC gates, and is drawn
+       whole (58,874 um^2). int2_core follows in the second step.
+     - ``settling`` on the core's extraction at every corner,
+       ``sampling_harmonics``, and the project row ``resonator_g`` on the
+       fitted g at every corner.
+   * - R31
+     - With every leaf drawn and the configurations run one after another,
+       the wall time would add up past 30 minutes.
+     - serious
+     - ``.ci/run`` starts every configuration at once, each with its own
+       log and exit status; each drawn leaf has one row on its shortest
+       bench.
+     - The README's record of the CI run's CPU and wall time.
+   * - R32
+     - At ss_hot the model gave 70.06 dB with flicker removed and 71.97 dB
+       with all noise removed, so the flicker budget alone could not reach
+       70 dB there.
+     - serious
+     - R32_FIX
+     - The sndr bench's decomposition (``sndr_db``, ``sndr_no_flicker_db``,
+       ``sndr_no_noise_db``) at every corner; ``sndr_stretch``.
+   * - R33
+     - Only the flow bench routes sd_ctrl, in a run folder that signoff
+       empties, so the macro would have no routed logic to place.
+     - serious
+     - Not in this step. sd_ctrl is to be routed once by make, as a build
+       target, with the flow bench reading that run.
+     - Open item ``logic_routed_once`` in ``signoff/pending``.
+
+The same reading found four minor faults, all mended: the older rows of
+this table called built runs pending; the bootstrap switch sat inside
+``blocks/integ1.spice`` (now ``blocks/bootstrap_switch.spice``); the sndr
+and trim_pins benches loaded ``benches/trim.py`` for its ngspice runner
+(now ``benches/simulation.py``, with the trim search in
+``benches/trim_decks.py``); and the modulator's tail probe named a device by
+drawing order (``layout/merge_fingers.py`` now names each merged device
+after its nets). The extracted settling margin at ss_hot, 0.63 ns before,
+is SETTLE_MARGIN after the noise repair.
