@@ -8,8 +8,8 @@ and a 4-bit trim of the OTA currents. It uses sg13_lv MOS and cap_cmim
 capacitors only.
 
 Every block is transistors and converts at every corner, and the first
-integrator's core (ota1, the Cs1/Ci1 array and the trim replica) is drawn and
-extracted. SNDR comes from a model of the loop whose parameters are simulated
+integrator is drawn whole and extracted: ota1, the Cs1/Ci1 array, Cg, the trim
+replica and every switch, bootstrap circuit and DAC gate of integ1. SNDR comes from a model of the loop whose parameters are simulated
 at each corner and sample, and the logic has a self-checking bench and a
 routed netlist from the kit's stock OpenROAD flow. `doc/datasheet.rst` is the
 datasheet; what is still open is listed under [Open items](#open-items).
@@ -52,14 +52,17 @@ crossed so that it subtracts). Cs1 = 0.8 pF and Ci1 = 3.2 pF a side.
 |---|---|---|
 | ota1 | `blocks/ota1.spice` | folded cascode, PMOS pair at gm/Id about 11, branches of 0.6 tail, SC CMFB |
 | ota2 | `blocks/ota2.spice` | ota1 at half the current, typed out by `design/resize.py` (generated, do not edit) |
-| int1_core | `blocks/int1_core.spice`, `layout/int1_core.py` | ota1 with the Cs1/Ci1 array, Cg and trim_replica, drawn; every deck that holds integ1 simulates its extraction |
+| int1_core | `blocks/int1_core.spice`, `layout/int1_core.py` | the first integrator whole: ota1, the Cs1/Ci1 array, Cg, trim_replica, the input, top-plate, DAC and resonator switches, drawn; every deck that holds integ1 simulates its extraction |
+| bootstrap_switch | `blocks/bootstrap_switch.spice` | bootstrapped NMOS input switch, two of them inside int1_core |
 | trim_replica | `blocks/trim_replica.spice` | a tenth of ota1's tail and pair, and eight MIM units as a switched-capacitor resistor, both read at ATEST under TEST |
-| integ1, integ2 | `blocks/integ1.spice`, `blocks/integ2.spice` | bottom-plate input, DAC and resonator switches around each core |
+| integ1 | `blocks/integ1.spice` | wrapper of int1_core with the integrator's ports |
+| integ2 | `blocks/integ2.spice` | bottom-plate input, DAC and top-plate switches around ota2 and its array (schematic) |
 | comparator | `blocks/comparator.spice` | StrongARM on p1 with a NAND SR latch |
 | clkgen | `blocks/clkgen.spice` | CLK gate stopped by PD, non-overlapping p1/p2, delayed p1d/p2d |
 | bias | `blocks/bias.spice` | IREF mirror, trim legs (8 + k)/14, PD switches, VCMI |
 | dac_logic | `blocks/dac_logic.spice` | p2d with q or qb onto the DAC switch gates |
-| sd_ctrl | `rtl/sd_ctrl.sv`, `blocks/sd_ctrl.spice` | DOUT register, TRIM load, READY 66 clocks after PD falls; Icarus through d_cosim |
+| logic_clock | `blocks/logic_clock.spice` | four kit cells that stop the logic's clock while PD is high and pass the first whole CLK pulse after it falls |
+| sd_ctrl | `rtl/sd_ctrl.sv`, `blocks/sd_ctrl.spice` | DOUT register, TRIM load, READY 66 clocks after PD falls; Icarus through d_cosim, and on the kit's cells (`make gates`) where its supply current counts |
 | galley_sigma | `blocks/galley_sigma.spice` | the macro, with wire estimates |
 
 ## Results
@@ -220,7 +223,9 @@ drawn core run through signoff.
 
 ## Commands
 
-Main job, the whole modulator at tt, printing the bitstream mean:
+Main job, the whole modulator at tt, printing the bitstream mean (on a
+fresh clone it first installs the Python packages and builds the logic, ota2
+and the drawn core with its extraction):
 
     make modulator
 
@@ -237,9 +242,10 @@ sign-off run in `build/signoff/galley-sigma`, and `make records` runs the
 sndr bench at every corner and on 20 mismatch samples for the datasheet's
 longer records.
 
-CI (`.ci/run`) runs that, builds (the logic, ota2 and the drawn core with
-its extraction), prints the open items and runs `signoff run` on each
-configuration in `signoff/`: `galley-sigma.toml` for the macro and
+CI (`.ci/run`) runs that, builds (the logic for Icarus and on the kit's
+cells, ota2 and the drawn core with its extraction), prints the open items
+and runs `signoff run` on every configuration in `signoff/` at once, each
+into its own log under `build/ci`: `galley-sigma.toml` for the macro and
 `int1-core.toml` for the drawn core. `make sim BENCH=settle CORNER=ss_cold`
 runs one bench at one corner. Outside CI, `make layout` draws and extracts
 the core, `make trim-design` fits the trim constants, and `make -j 4
@@ -251,8 +257,8 @@ crossings` runs the benches of `doc/crossings.rst`.
 - `benches/` ngspice decks and their measurement scripts
 - `galley_sigma/` measurement, SNDR, loop model and trim code (product code, tested)
 - `design/` the resizing script for ota2, the trim fit and the crossings' corners
-- `layout/` the KLayout script of int1_core, its picture and the finger merge for ngspice
-- `rtl/` sd_ctrl, its self-checking testbench and its reset test
+- `layout/` the KLayout script of int1_core, its drawing helpers (`layout/drawing.py`), its picture and the finger merge for ngspice
+- `rtl/` sd_ctrl, its self-checking testbench and its reset test, and the script that writes its gate-level netlist
 - `flow/` the stock OpenROAD flow's settings and constraints for sd_ctrl
 - `signoff/` configuration, locked limits, open items
 - `tests/` pytest, planted faults (`tests/faults/`), test inputs (`tests/cases/`)
