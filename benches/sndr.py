@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-from galley_sigma import measure, model  # noqa: E402
+from galley_sigma import measure, model, noise  # noqa: E402
 from simulation import ngspice, read_table, subcircuit  # noqa: E402
 
 PERIOD = 31.25e-9
@@ -18,6 +18,9 @@ REFERENCE = 0.4  # VREFP - VREFN, full scale of the loop's units
 BOLTZMANN = 1.380649e-23
 AMPLITUDE_DBFS = -6
 PHASES = 8  # records of 2^16 samples, input phase spread over half a turn
+FLICKER_BAND = (1.5e3, 250e3)  # Hz, the model's lowest bins to the band edge
+CONTRIBUTOR_FREQUENCIES = (1e3, 100e3)
+CONTRIBUTORS = 6
 
 # CHARGE-TRANSFER RECORD
 # The loop runs on its own comparator. WAKE clocks at zero input bring up the
@@ -235,11 +238,23 @@ def run_blocks(folder, header, netlist):
         if body.count(harness) != 1:
             raise SystemExit("benches/%s_loop.sp no longer includes the loop harness" % ota)
         body = body.replace(harness, (ROOT / "benches/ota_loop.inc").read_text())
-        body = body.replace("wrdata ota_noise.dat", "wrdata %s_noise.dat" % ota)
+
+        # every device's share of the output noise, written as a raw plot
+        sweep = "noise v(outp,outn) vprbp dec 10 100 10g"
+        if body.count(sweep + "\n") != 1 or body.count("wrdata ota_noise.dat") != 1:
+            raise SystemExit("benches/ota_loop.inc no longer has the noise run this script extends")
+        body = body.replace(sweep + "\n", sweep + " 1\n")
+        body = body.replace("wrdata ota_noise.dat", "set filetype=ascii\nwrite %s_noise.raw\nwrdata %s_noise.dat" % (ota, ota))
         names = ["gain_db", "gain_1mhz", "ugf_dm_mhz", "noise_out_uv", "vocm"]
         values = ngspice(folder, "%s_loop" % ota, "\n".join([title, header, ".include %s" % netlist, body]), names)
         figures[ota] = dict(zip(names, values))
         figures[ota]["noise"] = ota_noise(folder, "%s_noise.dat" % ota, figures[ota]["gain_1mhz"])
+        try:
+            names, table = noise.read_raw(folder / ("%s_noise.raw" % ota))
+            figures[ota]["contributors"] = {frequency: noise.contributors(names, table, frequency)
+                                            for frequency in CONTRIBUTOR_FREQUENCIES}
+        except noise.NoiseError as error:
+            raise SystemExit("%s: %s" % (ota, error))
 
     # comparator offset, the deck's own search without its decision test
     text = (ROOT / "benches/comparator.sp").read_text()
@@ -265,6 +280,22 @@ def run_blocks(folder, header, netlist):
     unit = dict(zip(sizes, measured))
     figures["capacitance"] = {name: sum(unit[size] for size in found) for name, found in counted.items()}
     return figures
+
+
+# MODEL
+
+def model_at_level(parameters, seed):
+    """Records at AMPLITUDE_DBFS and their mean signal, in-band noise and harmonic powers."""
+    results = [model.analyse(parameters, AMPLITUDE_DBFS, seed=seed * 1000 + k, phase=k * math.pi / PHASES)
+               for k in range(PHASES)]
+    signal = np.mean([r.sndr.signal_power for r in results])
+    in_band = np.mean([r.sndr.signal_power * 10 ** (r.sndr.noise_dbc / 10) for r in results])
+    harmonics = np.mean([r.sndr.signal_power * 10 ** (r.sndr.harmonics_dbc / 10) for r in results])
+    return results, signal, in_band, harmonics
+
+
+def sndr_of(signal, in_band, harmonics):
+    return 10 * math.log10(signal / (in_band + harmonics))
 
 
 def main():
@@ -343,20 +374,23 @@ def main():
     (folder / "model_parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
 
     # MODEL AT -6 DBFS
-    results = [model.analyse(parameters, AMPLITUDE_DBFS, seed=seed * 1000 + k, phase=k * math.pi / PHASES)
-               for k in range(PHASES)]
-    signal = np.mean([r.sndr.signal_power for r in results])
-    noise = np.mean([r.sndr.signal_power * 10 ** (r.sndr.noise_dbc / 10) for r in results])
-    harmonics = np.mean([r.sndr.signal_power * 10 ** (r.sndr.harmonics_dbc / 10) for r in results])
+    # The same seeds and records without the flicker term and without any
+    # noise show what each part costs.
+    results, signal, in_band, harmonics = model_at_level(parameters, seed)
+    quiet = dataclasses.replace(parameters, ota1_flicker=0.0)
+    no_flicker = model_at_level(quiet, seed)
+    silent = model_at_level(dataclasses.replace(quiet, ktc1_rms=0.0, ota1_white_rms=0.0, x2_noise_rms=0.0), seed)
 
     print("Figures named model_ and sndr_db come from the loop model with this run's block parameters;")
     print("OTA noise figures are estimates from .noise of each OTA in its integrating phase.")
-    print("sndr_db = %.2f dB, model, -6 dBFS, %d records of 2^16" % (10 * math.log10(signal / (noise + harmonics)), PHASES))
-    print("model_noise_dbc = %.2f" % (10 * math.log10(noise / signal)))
+    print("sndr_db = %.2f dB, model, -6 dBFS, %d records of 2^16" % (sndr_of(signal, in_band, harmonics), PHASES))
+    print("model_noise_dbc = %.2f" % (10 * math.log10(in_band / signal)))
     print("model_harmonics_dbc = %.2f" % (10 * math.log10(harmonics / signal)))
     print("model_sndr_spread_db = %.2f" % np.ptp([r.sndr.sndr_db for r in results]))
     print("model_x1_peak = %.3f" % max(r.x1_peak for r in results))
     print("model_x2_peak = %.3f" % max(r.x2_peak for r in results))
+    print("model_sndr_no_flicker_db = %.2f" % sndr_of(*no_flicker[1:]))
+    print("model_sndr_no_noise_db = %.2f" % sndr_of(*silent[1:]))
 
     # PARAMETERS AND THEIR SOURCES
     print("transfer_a1 = %.5f" % transfer.a1)
@@ -375,6 +409,13 @@ def main():
         print("%s_noise_estimate_out_uv = %.1f" % (ota, blocks[ota]["noise_out_uv"]))
         print("%s_noise_estimate_white_nv = %.2f" % (ota, 1e9 * math.sqrt(blocks[ota]["noise"][1])))
         print("%s_noise_estimate_1khz_nv = %.1f" % (ota, 1e9 * math.sqrt(blocks[ota]["noise"][1] + blocks[ota]["noise"][2] / 1e3)))
+        for frequency, found in blocks[ota]["contributors"].items():
+            band = "%gkhz" % (frequency / 1e3)
+            print("%s .noise contributors at %g kHz, share of the output noise power: %s" % (
+                ota, frequency / 1e3, ", ".join("%s %.1f%%" % (name, 100 * share) for name, share in found[:CONTRIBUTORS])))
+            for name, share in found[:CONTRIBUTORS]:
+                print("%s_share_%s_%s_pct = %.1f" % (ota, band, re.sub(r"\W", "_", name), 100 * share))
+    print("ota1_flicker_band_v2 = %.3e" % (noise.flicker_band(ota1_flicker, *FLICKER_BAND) * REFERENCE**2))
     print("comparator_offset_mv = %.2f" % (1e3 * blocks["offset_v"]))
     print("cs1_pf = %.4f" % (1e12 * c["cs1"]))
     print("ktc1_uv = %.1f" % (1e6 * REFERENCE * ktc1))
