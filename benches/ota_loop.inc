@@ -137,9 +137,14 @@ print vocm vcmi vbp_tail vbp_cas vbn_cas vbn_cm vcmfb_held
 ac dec 40 100k 10g
 let vinj = v(gatep)
 let ota_gain = mag((v(outp) - v(outn))/(v(gatep) - v(gaten)))
-meas ac ugf when ota_gain=1 fall=1
-let ugf_mhz = ugf/1e6
-print ugf_mhz
+* ota2's wide pair feeds the gate signal forward to the output, so its gain levels out
+* just above 1 at GHz. The unity-gain frequency is printed only where the gain falls through 1.
+meas ac gain_floor min ota_gain
+if gain_floor < 1
+  meas ac ugf when ota_gain=1 fall=1
+  let ugf_mhz = ugf/1e6
+  print ugf_mhz
+end
 set voltage_plot = $curplot
 alterparam brk=0
 reset
