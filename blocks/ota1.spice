@@ -1,13 +1,13 @@
 .subckt ota1 inp inn outp outn vbp_tail vbp_cas vbn_cas vbn_cm vcm p1 p1b p2 p2b vdd vss
 
 * INPUT PAIR AND TAIL
-Xtail tail vbp_tail vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80  $ about 370 uA at nominal trim, same finger as the sources
-Xpair1 foldn inp tail tail sg13_lv_pmos w=100u l=0.5u ng=20  $ 50 um^2 for flicker, gm/Id about 11.5 at 185 uA
-Xpair2 foldp inn tail tail sg13_lv_pmos w=100u l=0.5u ng=20  $ 50 um^2 for flicker, gm/Id about 11.5 at 185 uA
+Xtail tail vbp_tail vdd vdd sg13_lv_pmos w=400u l=0.5u ng=80  $ about 380 uA at nominal trim, same finger width as the sources
+Xpair1 foldn inp tail tail sg13_lv_pmos w=200u l=0.5u ng=40  $ 100 um^2 for flicker, gm/Id about 14 at 190 uA
+Xpair2 foldp inn tail tail sg13_lv_pmos w=200u l=0.5u ng=40  $ 100 um^2 for flicker, gm/Id about 14 at 190 uA
 
 * FOLDING SINKS
-Xsink1 foldp cmfb vss vss sg13_lv_nmos w=48u l=0.5u ng=8  $ tail/2 plus branch, saturated at 0.2 V
-Xsink2 foldn cmfb vss vss sg13_lv_nmos w=48u l=0.5u ng=8  $ tail/2 plus branch, saturated at 0.2 V
+Xsink1 foldp cmfb vss vss sg13_lv_nmos w=96u l=1.2u ng=16  $ tail/2 plus branch, L for flicker, gate area held down for the CMFB node
+Xsink2 foldn cmfb vss vss sg13_lv_nmos w=96u l=1.2u ng=16  $ tail/2 plus branch, L for flicker, gate area held down for the CMFB node
 
 * CASCODES
 Xcasn1 outp vbn_cas foldp vss sg13_lv_nmos w=48u l=0.3u ng=8  $ low 1/gm keeps the pair current out of the sink
@@ -16,16 +16,16 @@ Xcasp1 outp vbp_cas srcp vdd sg13_lv_pmos w=200u l=0.5u ng=40  $ low VEG, shares
 Xcasp2 outn vbp_cas srcn vdd sg13_lv_pmos w=200u l=0.5u ng=40  $ low VEG, shares 0.28 V with its source
 
 * TOP SOURCES
-Xsrc1 srcp vbp_tail vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48  $ 0.6 of the tail, so at least tail/2 at its low vsd
-Xsrc2 srcn vbp_tail vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48  $ 0.6 of the tail, so at least tail/2 at its low vsd
+Xsrc1 srcp vbp_tail vdd vdd sg13_lv_pmos w=380u l=1u ng=76  $ branch at 0.55 of the tail, long for flicker
+Xsrc2 srcn vbp_tail vdd vdd sg13_lv_pmos w=380u l=1u ng=76  $ branch at 0.55 of the tail, long for flicker
 
 * COMMON-MODE SENSE CAPACITORS
 Xccp cmfb outp cap_cmim w=8.1u l=8.1u  $ 0.1 pF, light output load against a fair divider
 Xccn cmfb outn cap_cmim w=8.1u l=8.1u  $ 0.1 pF, light output load against a fair divider
 
 * REFRESH CAPACITORS
-Xcrp crtp crbp cap_cmim w=5.7u l=5.7u  $ 50 fF, half the sense cap for about 15 clocks of settling
-Xcrn crtn crbn cap_cmim w=5.7u l=5.7u  $ 50 fF, half the sense cap for about 15 clocks of settling
+Xcrp crtp crbp cap_cmim w=10u l=10u  $ 0.15 pF, so the CMFB node with the long sink gates settles in about 10 clocks
+Xcrn crtn crbn cap_cmim w=10u l=10u  $ 0.15 pF, so the CMFB node with the long sink gates settles in about 10 clocks
 
 * REFRESH SWITCHES, PHASE 2 PRECHARGE
 Xs2bpn crbp p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum, 50 fF settles in well under a phase
