@@ -12,16 +12,16 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # MOS: type, total w (um), l (um), fingers, drain, gate, source, bulk
 MOS = {
     "tail": ("pmos", 400, 0.5, 80, "tail", "vbp_tail", "vdd", "vdd"),
-    "pair1": ("pmos", 100, 0.5, 20, "foldn", "inp", "tail", "tail"),
-    "pair2": ("pmos", 100, 0.5, 20, "foldp", "inn", "tail", "tail"),
-    "sink1": ("nmos", 48, 0.5, 8, "foldp", "cmfb", "vss", "vss"),
-    "sink2": ("nmos", 48, 0.5, 8, "foldn", "cmfb", "vss", "vss"),
+    "pair1": ("pmos", 200, 0.5, 40, "foldn", "inp", "tail", "tail"),
+    "pair2": ("pmos", 200, 0.5, 40, "foldp", "inn", "tail", "tail"),
+    "sink1": ("nmos", 96, 1.2, 16, "foldp", "cmfb", "vss", "vss"),
+    "sink2": ("nmos", 96, 1.2, 16, "foldn", "cmfb", "vss", "vss"),
     "casn1": ("nmos", 48, 0.3, 8, "outp", "vbn_cas", "foldp", "vss"),
     "casn2": ("nmos", 48, 0.3, 8, "outn", "vbn_cas", "foldn", "vss"),
     "casp1": ("pmos", 200, 0.5, 40, "outp", "vbp_cas", "srcp", "vdd"),
     "casp2": ("pmos", 200, 0.5, 40, "outn", "vbp_cas", "srcn", "vdd"),
-    "src1": ("pmos", 240, 0.5, 48, "srcp", "vbp_tail", "vdd", "vdd"),
-    "src2": ("pmos", 240, 0.5, 48, "srcn", "vbp_tail", "vdd", "vdd"),
+    "src1": ("pmos", 380, 1, 76, "srcp", "vbp_tail", "vdd", "vdd"),
+    "src2": ("pmos", 380, 1, 76, "srcn", "vbp_tail", "vdd", "vdd"),
     "s2bpn": ("nmos", 0.5, 0.13, 1, "crbp", "p2", "vcm", "vss"),
     "s2bpp": ("pmos", 1, 0.13, 1, "crbp", "p2b", "vcm", "vdd"),
     "s2tpn": ("nmos", 0.5, 0.13, 1, "crtp", "p2", "vbn_cm", "vss"),
@@ -78,8 +78,8 @@ MOS = {
 MIM = {
     "ccp": (8.1, "cmfb", "outp"),
     "ccn": (8.1, "cmfb", "outn"),
-    "crp": (5.7, "crtp", "crbp"),
-    "crn": (5.7, "crtn", "crbn"),
+    "crp": (10, "crtp", "crbp"),
+    "crn": (10, "crtn", "crbn"),
 }
 UNIT = 11.49  # Cs1, Ci1 and the replica's eight
 CG = 2.06
