@@ -109,6 +109,8 @@ class Transfer:
     g_sigma: float  # standard error of the fit, the decisions follow x2 in a closed loop
     k2: float
     k3: float
+    k2_sigma: float  # standard errors, as for g
+    k3_sigma: float
     offset1: float
     a2: float
     a2b2: float
@@ -134,7 +136,9 @@ def fit_transfer(x1, x2, u, d, pole1, pole2):
     step2 = np.array([x2[k] - pole2 * x2[k - 1] for k in record])
     c2 = np.linalg.lstsq(stage2, step2, rcond=None)[0]
     return Transfer(a1=c1[0], a1_dac=c1[3], g=c1[4], g_sigma=math.sqrt(covariance[4, 4]),
-                    k2=c1[1] / c1[0], k3=c1[2] / c1[0], offset1=c1[5],
+                    k2=c1[1] / c1[0], k3=c1[2] / c1[0],
+                    k2_sigma=math.sqrt(covariance[1, 1]) / abs(c1[0]), k3_sigma=math.sqrt(covariance[2, 2]) / abs(c1[0]),
+                    offset1=c1[5],
                     a2=c2[0], a2b2=c2[1], offset2=c2[2],
                     residual1=REFERENCE * np.std(left1),
                     residual2=REFERENCE * np.std(step2 - stage2 @ c2))
@@ -401,6 +405,8 @@ def main():
     print("transfer_a2b2 = %.5f" % transfer.a2b2)
     print("transfer_k2 = %.3e" % transfer.k2)
     print("transfer_k3 = %.3e" % transfer.k3)
+    print("transfer_k2_sigma = %.1e" % transfer.k2_sigma)
+    print("transfer_k3_sigma = %.1e" % transfer.k3_sigma)
     print("transfer_residual1_uv = %.1f" % (1e6 * transfer.residual1))
     print("transfer_residual2_uv = %.1f" % (1e6 * transfer.residual2))
     for ota in ("ota1", "ota2"):
