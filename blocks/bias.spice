@@ -38,7 +38,7 @@ Xoff2 vbp_tail2 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ power-down pull-up
 
 * SINK REFERENCE
 Xcmsrc vbn_cm vbp_tail1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2  $ tail/40, follows the trim
-Xcmdio vbn_cm vbn_cm vss vss sg13_lv_nmos w=2.55u l=1.2u ng=1  $ sink length, width set for the output common mode at VCM
+Xcmdio vbn_cm vbn_cm vss vss sg13_lv_nmos w=2.6u l=1u ng=1  $ sink length, width set for the output common mode at VCM
 Xoffcm vbn_cm pd vss vss sg13_lv_nmos w=0.5u l=0.13u  $ power-down pull-down
 
 * FIXED PMOS REFERENCE

@@ -6,8 +6,8 @@ Xpair1 foldn inp tail tail sg13_lv_pmos w=200u l=0.5u ng=40  $ 100 um^2 for flic
 Xpair2 foldp inn tail tail sg13_lv_pmos w=200u l=0.5u ng=40  $ 100 um^2 for flicker, gm/Id about 14 at 190 uA
 
 * FOLDING SINKS
-Xsink1 foldp cmfb vss vss sg13_lv_nmos w=96u l=1.2u ng=16  $ tail/2 plus branch, L for flicker, gate area held down for the CMFB node
-Xsink2 foldn cmfb vss vss sg13_lv_nmos w=96u l=1.2u ng=16  $ tail/2 plus branch, L for flicker, gate area held down for the CMFB node
+Xsink1 foldp cmfb vss vss sg13_lv_nmos w=96u l=1u ng=16  $ tail/2 plus branch, L for flicker, gate area held down for the CMFB node
+Xsink2 foldn cmfb vss vss sg13_lv_nmos w=96u l=1u ng=16  $ tail/2 plus branch, L for flicker, gate area held down for the CMFB node
 
 * CASCODES
 Xcasn1 outp vbn_cas foldp vss sg13_lv_nmos w=48u l=0.3u ng=8  $ low 1/gm keeps the pair current out of the sink
@@ -20,12 +20,12 @@ Xsrc1 srcp vbp_tail vdd vdd sg13_lv_pmos w=380u l=1u ng=76  $ branch at 0.55 of 
 Xsrc2 srcn vbp_tail vdd vdd sg13_lv_pmos w=380u l=1u ng=76  $ branch at 0.55 of the tail, long for flicker
 
 * COMMON-MODE SENSE CAPACITORS
-Xccp cmfb outp cap_cmim w=8.1u l=8.1u  $ 0.1 pF, light output load against a fair divider
-Xccn cmfb outn cap_cmim w=8.1u l=8.1u  $ 0.1 pF, light output load against a fair divider
+Xccp cmfb outp cap_cmim w=10u l=10u  $ 0.15 pF, divider against the long sink gates for the common-mode loop
+Xccn cmfb outn cap_cmim w=10u l=10u  $ 0.15 pF, divider against the long sink gates for the common-mode loop
 
 * REFRESH CAPACITORS
-Xcrp crtp crbp cap_cmim w=10u l=10u  $ 0.15 pF, so the CMFB node with the long sink gates settles in about 10 clocks
-Xcrn crtn crbn cap_cmim w=10u l=10u  $ 0.15 pF, so the CMFB node with the long sink gates settles in about 10 clocks
+Xcrp crtp crbp cap_cmim w=10u l=10u  $ 0.15 pF, as the sense cap, so the common mode starts within about 10 clocks
+Xcrn crtn crbn cap_cmim w=10u l=10u  $ 0.15 pF, as the sense cap, so the common mode starts within about 10 clocks
 
 * REFRESH SWITCHES, PHASE 2 PRECHARGE
 Xs2bpn crbp p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u  $ minimum, 50 fF settles in well under a phase
