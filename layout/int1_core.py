@@ -14,8 +14,8 @@ MOS = {
     "tail": ("pmos", 400, 0.5, 80, "tail", "vbp_tail", "vdd", "vdd"),
     "pair1": ("pmos", 200, 0.5, 40, "foldn", "inp", "tail", "tail"),
     "pair2": ("pmos", 200, 0.5, 40, "foldp", "inn", "tail", "tail"),
-    "sink1": ("nmos", 96, 1.2, 16, "foldp", "cmfb", "vss", "vss"),
-    "sink2": ("nmos", 96, 1.2, 16, "foldn", "cmfb", "vss", "vss"),
+    "sink1": ("nmos", 96, 1, 16, "foldp", "cmfb", "vss", "vss"),
+    "sink2": ("nmos", 96, 1, 16, "foldn", "cmfb", "vss", "vss"),
     "casn1": ("nmos", 48, 0.3, 8, "outp", "vbn_cas", "foldp", "vss"),
     "casn2": ("nmos", 48, 0.3, 8, "outn", "vbn_cas", "foldn", "vss"),
     "casp1": ("pmos", 200, 0.5, 40, "outp", "vbp_cas", "srcp", "vdd"),
@@ -76,8 +76,8 @@ MOS = {
 }
 # MIM: side (um), top plate, bottom plate
 MIM = {
-    "ccp": (8.1, "cmfb", "outp"),
-    "ccn": (8.1, "cmfb", "outn"),
+    "ccp": (10, "cmfb", "outp"),
+    "ccn": (10, "cmfb", "outn"),
     "crp": (10, "crtp", "crbp"),
     "crn": (10, "crtn", "crbn"),
 }
