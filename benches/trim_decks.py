@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ota1 at tt, code 6, 27 C and 1.2 V, from `signoff sim ... ota1_loop --corner tt`.
 # It must be measured again whenever ota1, its bench estimate or the bias changes.
-TYPICAL_UGF_MHZ = 283.92
+TYPICAL_UGF_MHZ = 273.68
 TRIM_SUPPLY = 1.2
 NOMINAL_CODE = 6
 PERIOD = 31.25e-9
