@@ -21,9 +21,10 @@ CLOCKS = 16
 CAPACITANCE_WINDOWS = {"running": (CLOCK_START + 6 * PERIOD, CLOCK_START + 16 * PERIOD),
                        "stopped": (0.62e-6, 0.72e-6)}
 
-# Steps of 0.1 ns resolve the charging pulses at ATEST; with CLK stopped the
-# readings are DC and 10 ns serve.
-GM_STEP = 10e-9
+# Steps of 0.1 ns resolve the charging pulses at ATEST. With CLK stopped the
+# readings are DC, but at 10 ns the supply ramp lost its time step at code 8
+# after the noise repair; 5 ns reads the same currents as 2 ns.
+GM_STEP = 5e-9
 CAPACITANCE_STEP = 0.1e-9
 
 # DRAWN REPLICA PLATE

@@ -29,7 +29,7 @@ class Design:
 
 # Fitted by design/trim_design.py at tt and 27 C over the MIM corners at code 6
 # and over codes 2 to 11 at the typical MIM (doc/design_notes.rst, "Trim constants").
-DESIGN = Design(c_fixed=37.040e-15, scale=0.0463, gm_reference=0.19811e-3, exponent=1.194, typical_hz=273.66e6)
+DESIGN = Design(c_fixed=38.110e-15, scale=0.0462, gm_reference=0.19811e-3, exponent=1.194, typical_hz=273.66e6)
 
 
 # READINGS
