@@ -219,7 +219,8 @@ Trim constants
 ``design/trim_design.py`` (``make trim-design``) fits the constants of the
 trim procedure at tt, 27 C and 1.2 V from the trim bench's own decks, with
 the MIM at its typical, worst and best corner at code 6 and at codes 2, 4,
-6, 8 and 11 at the typical MIM. Its last run gave:
+6, 8 and 11 at the typical MIM. Its last run, on the ota1 of "First OTA
+noise" with the drawn core extracted from the same sizes, gave:
 
 .. list-table::
    :header-rows: 1
@@ -228,23 +229,23 @@ the MIM at its typical, worst and best corner at code 6 and at codes 2, 4,
      - Value
      - From
    * - c_fixed
-     - 47.10 fF
+     - 37.04 fF
      - 1/f linear in the replica's capacitance over the MIM corners
    * - scale
-     - 0.0582
-     - same fit; the MIM share of ota1's load is 0.676
+     - 0.0463
+     - same fit; the MIM share of ota1's load is 0.679
    * - gm_reference
      - 0.19811 mS
      - replica gm at code 6
    * - exponent
-     - 1.091
+     - 1.194
      - ln f against ln gm over the codes
    * - typical_hz
-     - 216.80 MHz
-     - the estimate at tt and code 6; ota1 itself gives 216.81 MHz
+     - 273.66 MHz
+     - the estimate at tt and code 6; ota1 itself gives 273.68 MHz
 
-The estimate meets ota1's own figure within 0.01 MHz at the three MIM
-corners and within 0.5 MHz over the codes. The
+The estimate meets ota1's own figure within 0.02 MHz at the three MIM
+corners and within 0.2 MHz over the codes. The
 search deck holds the drawn replica's plate wiring (see "Search deck read
 less capacitance than the pins"). The constants must be fitted again
 whenever ota1, trim_replica or the bias changes.
@@ -1070,3 +1071,254 @@ Attempts
    The same 1 ns transfer deck took 61 s inside CI and 44.8 s alone, so
    eight jobs at once cost about a third more CPU time a job on this
    machine. The budget stays open in ``signoff/pending``.
+
+First OTA noise
+---------------
+
+The sndr bench lists each OTA's largest .noise contributors at 1 kHz and
+100 kHz as shares of the output noise power (``ota1_share_1khz_xsink1_pct``
+and so on, from ngspice's per-device noise with one summary point a
+frequency, written as a raw plot). It prints ota1's flicker in band referred
+to the modulator's input (``ota1_flicker_band_v2``, K/f from 1.5 kHz to
+250 kHz with the model's own referral), and the model's SNDR on the same
+seeds and records without the flicker term (``model_sndr_no_flicker_db``)
+and without any noise (``model_sndr_no_noise_db``).
+
+ota1 now has:
+
+=============================  ================  ==========================
+Device                         Size, fingers     Was
+=============================  ================  ==========================
+Xpair1, Xpair2                 200/0.5 um, 40    100/0.5 um, 20
+Xsink1, Xsink2                 96/1 um, 16       48/0.5 um, 8
+Xsrc1, Xsrc2                   380/1 um, 76      240/0.5 um, 48
+Xccp, Xccn (Cc)                10 by 10 um       8.1 by 8.1 um
+Xcrp, Xcrn (Cr)                10 by 10 um       5.7 by 5.7 um
+Xcmdio in the bias             2.6/1 um          1.4/0.5 um
+=============================  ================  ==========================
+
+The tail, the cascodes and the switches are unchanged. The bias's sink
+reference takes the sinks' length, with its width set for the output common
+mode. ota2 is typed out from ota1 as before, and the sizing script now
+reports a gm 21.8% short of its prediction (16.6% before) because ota2's
+pair (400 um) sits deeper in weak inversion. The trim constants were fitted
+again (see "Trim constants").
+
+``signoff sim signoff/galley-sigma.toml sndr --samples 0`` on 02bf99c (old
+sizes, new printouts) and on f13fa83 (new sizes) gave, before and after:
+
+=========  ===============  ===============  ===============  ==================
+Corner     sndr_db          no flicker       no noise         flicker (V^2)
+=========  ===============  ===============  ===============  ==================
+tt         69.29 / 70.68    70.71 / 71.05    73.39 / 73.67    0.659 / 0.151e-9
+ss_hot     68.48 / 70.18    69.91 / 70.46    72.18 / 72.41    0.831 / 0.181e-9
+ss_cold    69.97 / 69.74    71.32 / 70.06    73.08 / 71.39    0.537 / 0.119e-9
+ff_cold    69.62 / 70.81    70.79 / 71.00    72.79 / 73.03    0.479 / 0.115e-9
+=========  ===============  ===============  ===============  ==================
+
+On the five mismatch samples at tt (``--corner tt --samples 5``, f13fa83)
+sndr_db is 70.42 to 70.64 dB (68.15 to 69.31 dB in CI on 52516f1) and the
+flicker 0.151 to 0.152e-9 V^2.
+
+At tt ota1's contributors at 1 kHz went from the sinks (30.2% each), the
+pair (10.5% each) and the top sources (9.2% each) to the sinks (22.5%
+each), the pair (20.6% each) and the sources (6.7% each). Every other
+device stays below 0.2%. The other figures of the two OTAs come from
+``signoff sim signoff/galley-sigma.toml ota1_loop ota2_loop --samples 0``
+on 9dd4122 and on f13fa83:
+
+=====================================  ==================  ==================
+Figure                                 Before              Now
+=====================================  ==================  ==================
+ota1 white noise at the input, tt      12.06 nV/rtHz       9.82 nV/rtHz
+ota1 DC gain, tt and ss_hot            42.0, 40.5 dB       46.0, 44.5 dB
+ota1 current (iota_ua), tt             808.3 uA            802.8 uA
+ota2 current (iota_ua), tt             384.5 uA            382.8 uA
+ota1 pm_dm_deg, worst corner           85.1                82.0
+ota1 pm_cm_deg, worst corner           100.5               103.3
+ota2 pm_dm_deg, worst corner           79.4                78.8
+ota2 pm_cm_deg, worst corner           83.0                82.1
+ota1 ugf_cm_mhz, tt                    117.3               62.4
+ota2 ugf_dm_mhz, tt                    148.5               111.3
+ota1 vocm, over the corners            0.5902 to 0.6000 V  0.5946 to 0.5987 V
+ota2 vocm, over the corners            0.6033 to 0.6105 V  0.6055 to 0.6092 V
+=====================================  ==================  ==================
+
+The white noise is the sndr bench's (02bf99c and f13fa83). The drawn core
+still has the old sizes, so the extracted figures below come from the old
+drawing with the new sizes in its size table (``layout/int1_core.py``).
+``signoff sim signoff/int1-core.toml settle`` on f13fa83 gave settle_ns of
+7.786, 10.270, 9.647 and 5.982 ns at tt, ss_hot, ss_cold and ff_cold
+(8.682, 11.37, 10.73 and 6.656 ns in CI on 52516f1), and settle2_ns of
+8.788, 11.676, 11.543 and 6.737 ns (7.319, 10.80, 10.97 and 5.507 ns), so
+ota2's settling has 0.32 ns left against the 12 ns row at ss_hot.
+``signoff sim signoff/galley-sigma.toml modulator --samples 0`` on f13fa83
+gave active power 1.585 mW at tt (1.594 mW), wake-up 0.360, 0.454, 0.985
+and 0.328 us (0.329, 0.391, 0.922 and 0.297 us) and model agreement within
+2.65%. The trim bench at tt, ss_hot and ff_cold chose codes 6, 10 and 3,
+and the largest ugf_trimmed error was 8.12% at ss_hot and 1.32 V (7.21%
+before). On three mismatch samples at tt it was 6.27%.
+The power-down current at ff and 85 C is 0.901 uA (0.904 uA) and the
+sampling bench's harmonics are -129.6, -122.7 and -118.2 dBc at tt, ss_cold
+and ff_cold (same command, ``powerdown sampling``).
+
+ota1 flicker four times its budget
+----------------------------------
+
+Seen
+   The first listing (``signoff sim signoff/galley-sigma.toml sndr --corner
+   tt --samples 0`` on 02bf99c) put 60.4% of ota1's output noise at 1 kHz in
+   the two sinks, 21.0% in the pair and 18.4% in the top sources, and
+   0.659e-9 V^2 in band against the 0.16e-9 V^2 of the budget.
+
+Cause
+   The budget counted the pair alone, and the pair alone takes 0.138e-9 V^2
+   of it. The sinks ran at gm/Id 10.6 on 24 um^2 and the sources at 14.6 on
+   120 um^2, and both carry at least the pair's current.
+
+Fix
+   We first lengthened only the sinks and sources. Single-device runs at
+   each one's current and drain voltage showed the noise current at 1 kHz
+   falling about as 1/L^2 at a fixed saturation voltage, so the budget
+   needed sinks near L = 3 um and sources near L = 2 um. Such sinks put 8 to
+   11.6 pF of gate on the CMFB node against 0.2 pF of Cc, and in the loop
+   deck's clocked transient (1 us) the SC CMFB never brought the outputs
+   down from 1.17 V, so the deck measured nothing. We then doubled the
+   pair's width at the same current. Its gm rises from 2.0 to 2.66 mS, so
+   every other device reaches the input with 1.77 times less power, and its
+   own flicker halves. With sinks of 96/1.2 um and sources of 385/1 um the
+   in-band flicker was 0.135e-9 V^2 at tt (the first cut). The sinks went
+   to 1 um later (see "ota2's common mode followed the signal at ss_cold"),
+   which leaves 0.151e-9 V^2.
+
+Slow common-mode start overloaded the charge transfer
+-----------------------------------------------------
+
+Seen
+   On the first cut, with Cr still 50 fF and not committed, ``signoff sim
+   signoff/galley-sigma.toml sndr --corner tt,ss_hot --samples 0`` gave
+   64.46 dB at ss_hot, with transfer_k3 = -6.2e-3, 263 uV rms left by the
+   fit and model_harmonics_dbc = -65.7. With Cr of 0.1 pF ss_cold gave
+   65.46 dB on the extracted core, and 71.03 dB on the schematic core
+   (``--schematic``).
+
+Cause
+   The sink gates put 1.54 pF on the CMFB node instead of 0.29 pF. The
+   refresh capacitors move that node by Cr over its whole capacitance each
+   clock, so at ss_cold, after the supply ramp, x1's common mode stayed
+   between 0.8 and 0.9 V for about six clocks and was still about 40 mV
+   high when the record starts after its 12 wake clocks. The loop then
+   overloaded (x1 at 1.37 full scales). A copy of the transfer deck with 24
+   wake clocks left 21 uV rms and gave k3 = -9e-4 on the same netlist.
+
+Fix
+   Cr went to 0.15 pF, and later the sinks to 1 um. At ss_cold and ss_hot
+   the record's x1 now stays within 0.63 full scales and the fit leaves
+   27.5 and 20.4 uV. The bench keeps its 12 wake clocks.
+
+ota2's common mode followed the signal at ss_cold
+-------------------------------------------------
+
+Seen
+   On 440ffba (sinks of 96/1.2 um, Cc of 0.1 pF) ``signoff sim
+   signoff/galley-sigma.toml modulator --corner tt,ss_cold --samples 0``
+   gave wake_us = 5.641 at ss_cold against the 2 us row (0.922 us before).
+   ota2's common mode at the end of p2 moved with x1 and was 11.2 mV from
+   its final value at clock 179. ota1's common mode and both tails had
+   settled by clock 25.
+
+Cause
+   ota2 is typed out with the same sink length, so its CMFB loop slowed as
+   ota1's did (ugf_cm_mhz 129.6 against 322 at ss_cold), and the common-mode
+   kick of each large step was no longer gone by the end of the phase. The
+   same command on 02bf99c moved ota2's common mode by 4.9 mV at ss_cold.
+
+Fix
+   The sinks went to 96/1 um, which raises their transit frequency by about
+   1.4, and Cc to 0.15 pF, which raises the divider from the outputs to the
+   CMFB node. ota2's common mode then moves by 6.1 mV and wake-up ends at
+   0.985 us at ss_cold (f13fa83). Cc of 0.2 pF also gave 6.1 mV, but took
+   ota2's settling to 11.95 ns at ss_cold on the schematic, so it was not
+   kept.
+
+Loop deck read no unity-gain frequency for ota2
+-----------------------------------------------
+
+Seen
+   ``ota2_loop`` at tt stopped on ``meas ac ugf when ota_gain=1`` once the
+   pair was 400 um wide.
+
+Cause
+   The wide pair feeds the gate signal forward to the output, so ota2's
+   open-loop gain falls to 1.04 near 1 GHz and rises again. It never falls
+   through 1 below 10 GHz.
+
+Fix
+   ``benches/ota_loop.inc`` measures the crossing only where the gain's
+   minimum is below 1. ota1's figure, which the trim reads, is unchanged
+   (273.68 MHz at tt). ota2's is no longer printed, and no row uses it.
+
+Fitted input-path curvature scatters
+------------------------------------
+
+Seen
+   Two sizings that differ only in the sources' width (385 um, not
+   committed, and 380 um on 440ffba, currents 0.7% apart) gave 70.49 and
+   68.80 dB at ss_hot (``signoff sim signoff/galley-sigma.toml sndr
+   --samples 0``). The second had transfer_k2 = -8.3e-4 and
+   model_harmonics_dbc = -73.1, the first -0.6e-4 and -82.7.
+
+Cause
+   The charge transfer fits k2 and k3 on 25 clocks of a closed-loop record.
+   Their standard errors, now printed as ``transfer_k2_sigma`` and
+   ``transfer_k3_sigma``, are 0.4e-4 to 6e-4 and 1e-4 to 1.6e-3 over the
+   runs here, the size of the fitted values, on the old sizes too. A k2 of
+   6e-4 alone gives about -76 dBc of second harmonic at -6 dBFS.
+
+Fix
+   None in the bench, whose fit and model are unchanged. On f13fa83 the
+   model with k2 = k3 = 0 (from each run's model_parameters.json, outside
+   the bench) gives 70.46, 70.38, 71.32 and 71.23 dB at tt, ss_hot, ss_cold
+   and ff_cold, against 70.68, 70.18, 69.74 and 70.81 dB as fitted.
+
+SNDR stretch
+------------
+
+The step after the flicker budget was chosen from the decomposition at
+ss_hot on 02bf99c: 68.48 dB, 69.91 dB without flicker and 72.18 dB without
+noise, where the ideal loop gives 73.25 dB on the same eight records. The
+doubled pair of "ota1 flicker four times its budget" already gives less
+thermal noise at the same power (9.82 against 12.06 nV/rtHz at tt, the pair
+at gm/Id 14) and, with the longer sinks, 4 dB more DC gain. Both add no
+circuitry. Chopping ota1 at half the clock rate would remove the 0.3 dB
+that flicker still costs, with new switches inside the core, and was not
+tried. Each attempt ran ``signoff sim signoff/galley-sigma.toml sndr
+--samples 0`` on the extracted core with its own sizes, every one with the
+pair at 200/0.5 um:
+
+===  ================================================  ======  ======  =======  =======
+No.  Sizes                                             tt      ss_hot  ss_cold  ff_cold
+===  ================================================  ======  ======  =======  =======
+1    sinks 96/1.2, sources 385/1, Cr 0.1 pF            70.57   69.85   65.46    70.61
+2    as 1, Cr 0.15 pF                                  70.60   70.49   70.53    71.10
+3    as 2, sources 380/1 (440ffba)                     70.82   68.80   70.13    70.96
+4    sinks 96/1, Cc and Cr 0.15 pF (f13fa83)           70.68   70.18   69.74    70.81
+===  ================================================  ======  ======  =======  =======
+
+Attempt 1 overloaded at ss_cold (see "Slow common-mode start overloaded the
+charge transfer"). Attempt 2 met 70 dB at every corner but drew 0.9 uA more
+in ota2 than the old sizes, and attempt 3, which did not, failed wake-up at
+ss_cold. A pair of 240/0.5 um with sinks of 72/0.9 um gave 70.36 dB at
+ss_hot and stopped with "timestep too small" during the supply ramp of the
+ss_cold transfer, so it was dropped.
+
+The best figure that holds every other row is attempt 4. The stretch is met
+at tt, ss_hot, ff_cold and on the five mismatch samples, and missed at
+ss_cold by 0.26 dB. There the decomposition is 69.74 dB as is, 70.06 dB
+without flicker and 71.39 dB without noise, with model_harmonics_dbc =
+-74.3 from transfer_k2 = -6.7e-4 +- 3.0e-4 (71.32 dB with the curvature set
+to zero). One record cannot tell whether that k2 is the circuit's or the
+fit's. The common mode's dependence on the signal, together with the drawn
+core's unequal coupling from outp and outn to the CMFB node (8.5 and
+22.1 fF in the extraction used here), would make a real one, so the figure
+should be read again on the redrawn core.
