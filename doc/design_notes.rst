@@ -220,7 +220,8 @@ Trim constants
 trim procedure at tt, 27 C and 1.2 V from the trim bench's own decks, with
 the MIM at its typical, worst and best corner at code 6 and at codes 2, 4,
 6, 8 and 11 at the typical MIM. Its last run, on the ota1 of "First OTA
-noise" with the drawn core extracted from the same sizes, gave:
+noise" and the core drawn whole with those sizes (replica plate wiring
+47.1 fF), gave:
 
 .. list-table::
    :header-rows: 1
@@ -229,11 +230,11 @@ noise" with the drawn core extracted from the same sizes, gave:
      - Value
      - From
    * - c_fixed
-     - 37.04 fF
+     - 38.11 fF
      - 1/f linear in the replica's capacitance over the MIM corners
    * - scale
-     - 0.0463
-     - same fit; the MIM share of ota1's load is 0.679
+     - 0.0462
+     - same fit; the MIM share of ota1's load is 0.669
    * - gm_reference
      - 0.19811 mS
      - replica gm at code 6
@@ -245,7 +246,9 @@ noise" with the drawn core extracted from the same sizes, gave:
      - the estimate at tt and code 6; ota1 itself gives 273.68 MHz
 
 The estimate meets ota1's own figure within 0.02 MHz at the three MIM
-corners and within 0.2 MHz over the codes. The
+corners and within 0.15 MHz over the codes. On the first drawing, whose
+replica plate carried 88.6 fF of wiring, the same fit gave 37.04 fF and
+0.0463. The
 search deck holds the drawn replica's plate wiring (see "Search deck read
 less capacitance than the pins"). The constants must be fitted again
 whenever ota1, trim_replica or the bias changes.
