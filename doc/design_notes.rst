@@ -221,7 +221,7 @@ trim procedure at tt, 27 C and 1.2 V from the trim bench's own decks, with
 the MIM at its typical, worst and best corner at code 6 and at codes 2, 4,
 6, 8 and 11 at the typical MIM. Its last run, on the ota1 of "First OTA
 noise" and the core drawn whole with those sizes (replica plate wiring
-47.1 fF), gave:
+50.8 fF), gave:
 
 .. list-table::
    :header-rows: 1
@@ -1254,7 +1254,16 @@ Attempts
 
    The same 1 ns transfer deck took 61 s inside CI and 44.8 s alone, so
    eight jobs at once cost about a third more CPU time a job on this
-   machine. The budget stays open in ``signoff/pending``.
+   machine. The budget stayed open in ``signoff/pending``.
+
+Closed
+   With the cheaper benches below, the configurations run side by side and
+   the first integrator drawn whole, ``.ci/run`` on a clean clone of
+   2d861c5 with an empty HOME counted 7,672 CPU-seconds (128 CPU-minutes,
+   user and system time under ``/usr/bin/time``) in 20.3 minutes on 8
+   cores, with exit 0. The modulator bench's seven runs took 3,561 s of
+   ngspice time against 5,229 s on ba47f72, the sampling bench's four 651 s
+   against 1,684 s.
 
 Cheaper modulator, sampling and settling benches
 ------------------------------------------------
@@ -1427,10 +1436,9 @@ Wiring
    vertical of a switching net or of the input or x2 keeps 3 um from the
    verticals of the plate and summing nets.
 
-The core is drawn with ota1's sizes from the noise work (commit 440ffba:
-input pair 200/0.5 um, sinks 96/1.2 um, top sources 380/1 um, refresh
-capacitors 10 um square). The area split, from the script's printed
-measures (``make layout``):
+The core is drawn with ota1's final sizes (see "First OTA noise": pair
+200/0.5 um, sinks 96/1 um, top sources 380/1 um, Cc and Cr 10 um square).
+The area split, from the script's printed measures (``make layout``):
 
 .. list-table::
    :header-rows: 1
@@ -1440,15 +1448,15 @@ measures (``make layout``):
    * - Cs1/Ci1 array with its dummy ring and skirt
      - 16,444
    * - ota1, by its groups' boxes with their tap rows
-     - 4,556
+     - 4,553
    * - trim_replica, devices and capacitance units
      - 2,132
    * - switches, bootstrap circuits, DAC gates and Cg
      - 2,287
    * - wiring: channels, verticals, bus band and spaces
-     - 33,454
-   * - int1_core, 242.25 by 243.03 um
-     - 58,874
+     - 33,259
+   * - int1_core, 241.44 by 243.03 um
+     - 58,676
 
 The first drawing, which held no switch, covered 63,026 um^2. With ota1's
 earlier sizes (pair 100/0.5 um, sinks 48/0.5 um, top sources 240/0.5 um)
@@ -1479,58 +1487,41 @@ that class).
      - none
    * - Metal5
      - 0.600 um
-     - 0.610 um
+     - 0.600 um
    * - TopMetal2 (rule 5 um)
      - none
      -
 
-Rows on the extraction of this core with ota1's new sizes (``make layout``,
-then each command below; clkgen, bias, integ2 and the comparator are
-schematics, bias and ota2 as before the noise work):
+Rows on the extraction of this core, from the CI run (``.ci/run``) on a
+clean clone of 2d861c5, at tt, ss_hot, ss_cold and ff_cold:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Run
      - Value
    * - settle_ns (at most 12 ns)
-     - ``signoff sim -j 2 signoff/int1-core.toml settle --corner ss_hot,tt,ss_cold,ff_cold``
-     - 9.880, 7.373, 9.454, 5.604 ns
-   * - settle2_ns (integ2)
-     - the same run
-     - 10.208, 7.279, 11.399, 5.352 ns
+     - 7.638, 10.216, 9.732, 5.807 ns
+   * - settle2_ns (integ2, at most 12 ns)
+     - 8.903, 11.854, 11.530, 6.820 ns
    * - sampling_harmonics_dbc (at most -78.2 dBc)
-     - ``signoff sim signoff/galley-sigma.toml sampling --corner tt``
-     - -116.32 dBc
-   * - transfer_a1, transfer_g
-     - ``signoff sim signoff/galley-sigma.toml sndr --corner tt --samples 0``
-     - 0.24746, 2.361e-3 (standard error 0.12e-3)
-   * - sndr_db
-     - the same run
-     - 70.92 dB
-   * - plate_wiring_ff, trim_code
-     - ``signoff sim signoff/galley-sigma.toml trim --corner tt --samples 0``
-     - 47.09 fF, code 6
+     - -113.2, -122.1, -120.8, -106.5 dBc
+   * - transfer_a1
+     - 0.24745, 0.24721, 0.24785, 0.24762
+   * - transfer_g (standard error)
+     - 2.239e-3 (0.05e-3), 2.442e-3 (0.22e-3), 1.519e-3 (0.46e-3), 2.390e-3 (0.06e-3)
+   * - plate_wiring_ff (the replica's plate)
+     - 50.84 fF
 
-With ota1's earlier sizes the same rows gave 11.211 ns at ss_hot (11.37 ns
+With ota1's earlier sizes the same drawing gave 11.211 ns at ss_hot (11.37 ns
 on the first drawing), 8.475, 10.700 and 6.455 ns at tt, ss_cold and
-ff_cold, -120.05 dBc, a1 = 0.24672 and g = 2.674e-3 (standard error
-0.30e-3), 69.09 dB, and trim code 6 with 4.81, 0 and 4.18 % at 1.08, 1.2
-and 1.32 V.
+ff_cold, -120.05 dBc at tt, a1 = 0.24672 and g = 2.674e-3 (standard error
+0.30e-3) at tt (``signoff sim`` of the settle, sampling and sndr benches on
+that drawing).
 
-The trim bench on this branch still compares with the typical unity-gain
-frequency of the old ota1 (216.81 MHz), so with the new ota1 it reads 24.72
-to 36.70 % and the row misses. The noise work fitted the constants again
-(commit 257de24, 283.92 MHz). A copy of this branch with that commit's
-``benches/trim_decks.py`` and ``galley_sigma/trim.py`` and 440ffba's bias
-and ota2 gave code 6 and 4.88, 0 and 4.35 % at tt (same command), and
-9.911 ns of settling at ss_hot.
-
-The replica's plate carries 47.1 fF of wiring against 88.6 fF on the first
-drawing. The search deck adds whatever the extraction finds, so the search
-and the pins still read the same plate, but the trim constants were fitted
-on the first drawing's plate and were not fitted again here.
+The replica's plate carries 50.8 fF of wiring against 88.6 fF on the first
+drawing. The search deck adds whatever the extraction finds, and the trim
+constants were fitted again on this drawing (see "Trim constants").
 
 The planted Cs1 strap slip (``tests/faults/int1_core_cs1_strap.patch``) is
 caught by ``signoff run signoff/int1-core.toml --only faults``: lvs finds
@@ -1561,7 +1552,12 @@ signoff/galley-sigma.toml sndr --samples 0`` gave:
 
 With the quieter ota1 the fault no longer fails the row at tt, and it
 fails the other corners by 0.4 to 1.2 dB. With ota1's earlier sizes it gave
-65.75 dB at tt (the other corners were not run then).
+65.75 dB at tt (the other corners were not run then). In the CI run on
+2d861c5, with the final sizes, signoff's faults check gave 64.39 to 66.04 dB
+over the four corners, three of them below 66 dB, so the fault is caught.
+The project row ``resonator_g`` holds the fitted g between 1.2e-3 and
+3.2e-3 at every corner on the unpatched core, where the fault's g is
+negative.
 
 Resonator plate coupled to its own switches' sources
 -----------------------------------------------------
@@ -1860,3 +1856,30 @@ fit's. The common mode's dependence on the signal, together with the drawn
 core's unequal coupling from outp and outn to the CMFB node (8.5 and
 22.1 fF in the extraction used here), would make a real one, so the figure
 should be read again on the redrawn core.
+
+On the core drawn whole, the CI run (``.ci/run``) on a clean clone of
+2d861c5 gave the figures below. The columns without curvature come from each
+run's ``model_parameters.json`` with k2 = k3 = 0, on the bench's seeds and
+eight records, run outside the bench.
+
+=========  =======  ===========  ========  ==========  ====================  =============
+Corner     sndr_db  no flicker   no noise  harmonics   transfer_k2 (sigma)   no curvature
+=========  =======  ===========  ========  ==========  ====================  =============
+tt         70.64    70.97        73.27     -81.5 dBc   -0.53e-4 (0.57e-4)    70.47
+ss_hot     69.34    69.73        71.41     -74.9 dBc   -5.44e-4 (1.6e-4)     70.61
+ss_cold    68.14    68.24        69.09     -71.4 dBc   -10.0e-4 (3.6e-4)     70.87
+ff_cold    71.05    71.35        73.43     -82.2 dBc   0.07e-4 (0.83e-4)     70.89
+=========  =======  ===========  ========  ==========  ====================  =============
+
+The five mismatch samples gave 70.54 to 70.79 dB. The stretch is met at tt,
+ff_cold and on every sample, and missed at ss_hot by 0.66 dB and at ss_cold
+by 1.86 dB. At both the fitted curvature of the input path accounts for the
+whole miss: with it set to zero every corner gives 70.47 dB or more, and
+flicker now costs 0.1 to 0.4 dB. The sampling bench puts the input
+network's own harmonics below -120 dBc at ss_hot and ss_cold, so the
+curvature, if real, comes from the integrator's transfer and not from the
+sampling. The 25-clock record resolves k2 to 1.6e-4 at ss_hot and 3.6e-4
+at ss_cold, so the model's harmonics there are an upper bound. We leave
+sndr_stretch unmet at ss_hot and ss_cold with these best figures; the next
+step is a longer charge-transfer record at those corners, which would tell
+a real curvature from the fit's.

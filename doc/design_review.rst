@@ -278,10 +278,15 @@ belongs to the second.
        at 1 kHz at its input), so sndr_stretch missed at every corner. The
        budget had counted the input pair alone.
      - serious
-     - R26_FIX
+     - The sinks went to 96/1 um and the top sources to 380/1 um. Their
+       flicker needed L near 3 um alone, which put 8 to 11.6 pF on the CMFB
+       node, so the pair also doubled to 200/0.5 um at the same current
+       (gm 2.66 mS against 2.0 mS). The in-band flicker is 0.151e-9 V^2 at
+       tt. Cc and Cr went to 0.15 pF for the slower common-mode loop. See
+       "First OTA noise" in ``doc/design_notes.rst``.
      - The sndr bench lists ota1's and ota2's largest .noise contributors at
        1 kHz and 100 kHz and prints ota1's in-band flicker referred to the
-       input (``ota1_flicker_inband_v2``); ``sndr``, ``sndr_stretch`` and
+       input (``ota1_flicker_band_v2``); ``sndr``, ``sndr_stretch`` and
        ``sndr_mismatch``.
    * - R27
      - A clean clone's ``.ci/run`` took 165 CPU-minutes and 27.7 minutes on 8
@@ -341,9 +346,14 @@ belongs to the second.
        with all noise removed, so the flicker budget alone could not reach
        70 dB there.
      - serious
-     - R32_FIX
-     - The sndr bench's decomposition (``sndr_db``, ``sndr_no_flicker_db``,
-       ``sndr_no_noise_db``) at every corner; ``sndr_stretch``.
+     - The doubled pair also lowers ota1's white noise (9.82 against
+       12.06 nV/rtHz) and, with the longer sinks, raises its DC gain by
+       4 dB, with no new circuitry. Chopping was not tried. The four
+       attempts and the figures per corner are in "SNDR stretch" in
+       ``doc/design_notes.rst``.
+     - The sndr bench's decomposition (``sndr_db``,
+       ``model_sndr_no_flicker_db``, ``model_sndr_no_noise_db``) at every
+       corner; ``sndr_stretch``.
    * - R33
      - Only the flow bench routes sd_ctrl, in a run folder that signoff
        empties, so the macro would have no routed logic to place.
@@ -360,4 +370,6 @@ and trim_pins benches loaded ``benches/trim.py`` for its ngspice runner
 ``benches/trim_decks.py``); and the modulator's tail probe named a device by
 drawing order (``layout/merge_fingers.py`` now names each merged device
 after its nets). The extracted settling margin at ss_hot, 0.63 ns before,
-is SETTLE_MARGIN after the noise repair.
+is 1.78 ns after the noise repair on the core drawn whole (10.216 ns), while
+the second integrator's, typed out from the new ota1, is 0.15 ns
+(11.854 ns, the project row settling_integ2).
