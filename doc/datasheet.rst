@@ -8,8 +8,8 @@ samples at 32 MHz with an oversampling ratio of 64, so its signal band is
 capacitors only). Two delaying integrators with distributed feedback and a
 resonator branch (a1 = 1/4, a2 = 1/3, b2 = 2 a1, g = 2.1e-3) drive a clocked
 comparator. A 4-bit code trims the OTA currents, and a test mode lets a
-tester choose the code from the pins alone. The first integrator's core is
-drawn and extracted.
+tester choose the code from the pins alone. The first integrator is drawn
+whole (OTA, capacitor array, trim replica and every switch) and extracted.
 
 Pins
 ----
@@ -77,7 +77,7 @@ Results
 
 The table holds every row of the specification and of the project at each
 sign-off corner, from the run it names. Transistor figures come from
-schematic blocks around the extracted first-integrator core. The SNDR rows
+schematic blocks around the extracted first integrator. The SNDR rows
 come from the model of the loop, whose parameters the sndr bench simulates
 at the same corner and sample, and its OTA noise is an estimate from
 .noise. The logic's rows come from the RTL bench in Icarus and from the
@@ -179,7 +179,13 @@ Limits of this datasheet
   to break the loop. Its charge transfer, settling and capacitors come from
   the extracted core.
 - In the closed-loop charge transfer the decisions follow x2, so g is fitted
-  to 5 to 18% at the corners (one standard error, printed as
-  transfer_g_sigma). The plan's
-  SQNR stays at 72.4 dB or more for g from 1.2e-3 to 3.2e-3.
+  to 2 to 30% at the corners (one standard error, printed as
+  transfer_g_sigma). The plan's SQNR stays at 72.4 dB or more for g from
+  1.2e-3 to 3.2e-3, and the project row resonator_g holds the fitted g in
+  that window.
+- The same 25-clock record resolves the input path's curvature only to
+  1.6e-4 at ss_hot and 3.6e-4 at ss_cold (transfer_k2_sigma), so the model's
+  harmonics there, and the SNDR that misses the 70 dB stretch at those two
+  corners, are an upper bound; without the curvature every corner gives
+  70.47 dB or more.
 - The open items are in ``signoff/pending``.
