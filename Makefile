@@ -36,7 +36,7 @@ trim-design: layout
 # MAIN JOB: THE WHOLE MODULATOR AT ONE CORNER
 # The deck holds the drawn core's extraction and its scripts import the model's
 # packages, so both come first on a fresh clone.
-modulator: build deps
+modulator: deps build
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --samples 0
 
 sim: build

@@ -38,7 +38,7 @@ def test_main_job_builds_the_extraction_and_installs_packages_first(fresh_clone)
     assert "modulator" in lines[simulation]
     assert first(lines, "signoff extract") < simulation
     assert first(lines, "merge_fingers.py") < simulation
-    assert first(lines, "pip install") < simulation
+    assert first(lines, "pip install") < first(lines, "resize.py") < simulation
     assert first(lines, "iverilog") < simulation
 
 
