@@ -1696,6 +1696,16 @@ The power-down current at ff and 85 C is 0.901 uA (0.904 uA) and the
 sampling bench's harmonics are -129.6, -122.7 and -118.2 dBc at tt, ss_cold
 and ff_cold (same command, ``powerdown sampling``).
 
+Active power
+   The resize was held to the 1.594 mW that the macro drew before it, and on
+   the first drawing it drew 1.585 mW (above). On the core drawn whole, with
+   the same sizes, the CI run on 2d861c5 read 1.603 mW for the macro and
+   0.014 mW for the logic, 1.617 mW in all against the 1.8 mW row. The
+   0.018 mW between the two drawings of the same circuit and sizes comes with
+   the extraction of the switches, bootstrap circuits and phase lines inside
+   the core, and was not split further. The macro alone is therefore
+   0.009 mW above the figure the resize was held to.
+
 ota1 flicker four times its budget
 ----------------------------------
 
