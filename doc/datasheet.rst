@@ -124,6 +124,9 @@ scatters by about 0.45 dB rms with the input's phase (``tests/test_model.py``).
    SNDR against input level, model, from the same run's parameters at each
    corner, drawn by ``doc/datasheet_plots.py``. The plan's loop table stops at -1 dBFS.
 
+The longer records below come from ``make records`` on 503e592, whose
+circuits are those of the CI run in the results table.
+
 .. include:: records_table.rst
 
 Model against transistors
