@@ -1881,8 +1881,10 @@ ss_cold    68.14    68.24        69.09     -71.4 dBc   -10.0e-4 (3.6e-4)     70.
 ff_cold    71.05    71.35        73.43     -82.2 dBc   0.07e-4 (0.83e-4)     70.89
 =========  =======  ===========  ========  ==========  ====================  =============
 
-The five mismatch samples gave 70.54 to 70.79 dB. The stretch is met at tt,
-ff_cold and on every sample, and missed at ss_hot by 0.66 dB and at ss_cold
+The five mismatch samples gave 70.54 to 70.79 dB, and 19 of the 20 samples
+of ``make records`` (on 503e592, the same circuits) met 70 dB, the last at
+68.01 dB. The stretch is met at tt, ff_cold and on every one of the five
+samples, and missed at ss_hot by 0.66 dB and at ss_cold
 by 1.86 dB. At both the fitted curvature of the input path accounts for the
 whole miss: with it set to zero every corner gives 70.47 dB or more, and
 flicker now costs 0.1 to 0.4 dB. The sampling bench puts the input
