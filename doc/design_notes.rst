@@ -1259,11 +1259,12 @@ Attempts
 Closed
    With the cheaper benches below, the configurations run side by side and
    the first integrator drawn whole, ``.ci/run`` on a clean clone of
-   2d861c5 with an empty HOME counted 7,672 CPU-seconds (128 CPU-minutes,
-   user and system time under ``/usr/bin/time``) in 20.3 minutes on 8
-   cores, with exit 0. The modulator bench's seven runs took 3,561 s of
-   ngspice time against 5,229 s on ba47f72, the sampling bench's four 651 s
-   against 1,684 s.
+   c5c4e31 with an empty HOME counted 7,968 CPU-seconds (133 CPU-minutes,
+   user and system time under ``/usr/bin/time``) in 21.0 minutes on 8
+   cores, with exit 0 (7,672 CPU-seconds and 20.3 minutes on 2d861c5, same
+   circuits). The modulator bench's seven runs took 3,774 s of ngspice time
+   against 5,229 s on ba47f72, the sampling bench's four 647 s against
+   1,684 s.
 
 Cheaper modulator, sampling and settling benches
 ------------------------------------------------
