@@ -253,6 +253,26 @@ search deck holds the drawn replica's plate wiring (see "Search deck read
 less capacitance than the pins"). The constants must be fitted again
 whenever ota1, trim_replica or the bias changes.
 
+Trim search lost its time step at code 8
+----------------------------------------
+
+Seen
+   ``make trim-design`` on the core drawn whole with the repaired ota1
+   stopped at the gm reading of code 8: "Timestep too small" on node
+   ``xbias.pdb`` at 30 ns, during the 50 ns supply ramp.
+
+Cause
+   The gm readings run with CLK stopped under a 10 ns step ceiling, which
+   the supply ramp crosses in five steps. With the new bias (Xcmdio 2.6/1 um)
+   and replica plate the ramp's start-up of the bias's power-down inverter
+   no longer converged at that step.
+
+Fix
+   ``GM_STEP`` in ``benches/trim_decks.py`` is 5 ns. The failing deck then
+   read -3.264 and 5.137 uA, the same to four digits as at 2 ns, and
+   ``make trim-design`` ran through. The trim bench and ugf_trimmed_mismatch
+   ran through at every row corner and sample in CI on c5c4e31.
+
 Estimate capacitors on ota1's ports went nowhere
 ------------------------------------------------
 
