@@ -1,4 +1,3 @@
-import argparse
 import os
 import random
 import sys
@@ -132,43 +131,3 @@ def logic_current(folder, header, vdd):
     ready_at, current = ngspice(folder, "logic_power", deck(header, vdd, pattern), ["ready_at", "logic_current"])
     check_function(folder, vdd, pattern, ready_at)
     return current
-
-
-# STANDALONE
-# Run as a command bench of a configuration in build/, so that signoff gives
-# the corner's header: python3 benches/logic_power.py --corner tt
-CONFIGURATION = """include = "signoff/galley-sigma.limits.toml"
-
-[library]
-cells = []
-
-[[bench]]
-name = "logic_power"
-command = "python3 benches/logic_power.py --header $SIGNOFF_HEADER --vdd $SIGNOFF_VDD --folder $SIGNOFF_DIR"
-"""
-
-
-def main():
-    parser = argparse.ArgumentParser(description="sd_ctrl's active supply current from its gate-level netlist")
-    parser.add_argument("--corner", help="run at this corner through signoff sim")
-    parser.add_argument("--header", type=Path, help="signoff's header for the corner")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--folder", type=Path)
-    arguments = parser.parse_args()
-
-    if arguments.corner:
-        configuration = ROOT / "build" / "logic_power" / "logic-power.toml"
-        configuration.parent.mkdir(parents=True, exist_ok=True)
-        configuration.write_text(CONFIGURATION)
-        os.chdir(ROOT)
-        os.execvp("signoff", ["signoff", "sim", str(configuration.relative_to(ROOT)), "logic_power",
-                              "--corner", arguments.corner, "--out", "build/logic_power/" + arguments.corner])
-
-    if not (arguments.header and arguments.vdd and arguments.folder):
-        parser.error("give --corner, or --header, --vdd and --folder")
-    current = logic_current(arguments.folder, arguments.header.read_text(), arguments.vdd)
-    print("logic_current_ua = %.4f" % (current * 1e6))
-
-
-if __name__ == "__main__":
-    main()

@@ -965,10 +965,13 @@ and DOUT took q at every falling edge of the window. The deck simulates 102
 clocks and takes about 120 CPU-seconds. At tt the logic adds 0.014 mW to the
 1.595 mW that the modulator deck reads.
 
-``python3 benches/logic_power.py --corner tt`` runs it through ``signoff sim``
-on a configuration that it writes under ``build/logic_power``.
+The figures below came from a standalone mode of ``benches/logic_power.py``
+that ran the function through ``signoff sim`` on a configuration written
+under ``build/``. That mode fed no row and was removed once the modulator
+bench called the function, which prints ``logic_power_mw`` at tt (0.0137 mW
+in CI on c5c4e31).
 
-.. list-table:: ``python3 benches/logic_power.py --corner CORNER``
+.. list-table:: ``logic_current`` at two corners, standalone mode
    :header-rows: 1
 
    * - Corner
